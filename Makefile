@@ -1,0 +1,98 @@
+# elver-size build
+
+SHELL := /bin/bash
+.SHELLFLAGS := -euo pipefail -c
+.ONESHELL:
+
+TCLSH ?= tclsh
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_SCRIPT = designs/diode_comparator/layout/diode_comparator.tcl
+GDS = build/gds/diode_comparator.gds
+NETLIST = build/netlist/diode_comparator.spice
+
+# Commands that apt installs, with their Debian package
+APT_TOOLS = tclsh:tcl rsync:rsync patch:patch
+
+# EDA tools are taken from the machine only, because signoff runs the
+# builds on PATH and a second copy from apt would differ from them.
+MACHINE_TOOLS = ngspice xschem magic netgen klayout signoff
+
+.PHONY: all deps netlist schematic layout test signoff clean
+
+all: deps
+	$(MAKE) netlist layout
+
+deps:
+	@packages=()
+
+	# Collect missing Debian packages
+	for pair in $(APT_TOOLS); do
+	    if ! command -v "$${pair%%:*}" > /dev/null; then
+	        packages+=("$${pair#*:}")
+	    fi
+	done
+	tcllib_check='exit [catch {package require yaml; package require json}]'
+	if ! echo "$$tcllib_check" | tclsh > /dev/null 2>&1; then
+	    packages+=(tcllib)
+	fi
+
+	# Install them with apt-get
+	if (( $${#packages[@]} )); then
+	    echo "deps: installing $${packages[*]}"
+	    if ! command -v apt-get > /dev/null; then
+	        echo "deps: apt-get is missing, so $${packages[*]} must be installed by hand"
+	        exit 1
+	    fi
+	    apt-get update -qq
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends "$${packages[@]}"
+	else
+	    echo "deps: tclsh, rsync, patch and tcllib are present"
+	fi
+
+	# Check the machine tools and the kit
+	missing=0
+	if ! echo "$$tcllib_check" | tclsh > /dev/null 2>&1; then
+	    echo "deps: tclsh cannot load yaml and json from tcllib"
+	    missing=1
+	fi
+	for tool in $(MACHINE_TOOLS); do
+	    if command -v "$$tool" > /dev/null; then
+	        echo "deps: $$tool is $$(command -v $$tool)"
+	    else
+	        echo "deps: $$tool is not on PATH and is not an apt package of this project, so it must be installed by hand"
+	        missing=1
+	    fi
+	done
+	if [[ -z "$${PDK_ROOT:-}" || ! -d "$${PDK_ROOT:-}/ihp-sg13g2" ]]; then
+	    echo "deps: PDK_ROOT must name a folder that contains ihp-sg13g2"
+	    missing=1
+	fi
+	exit $$missing
+
+netlist schematic layout: export PDK = ihp-sg13g2
+
+netlist:
+	rm -f $(NETLIST)
+	$(TCLSH) scripts/netlist.tcl spice
+	test -s $(NETLIST) || { echo "netlist: scripts/netlist.tcl wrote no $(NETLIST)"; exit 1; }
+
+# Run by the sizing step only
+schematic:
+	$(TCLSH) scripts/netlist.tcl schematic
+
+# Remove the old GDS first, because Magic exits 0 even when its script fails
+layout:
+	test -f $(MAGICRC) || { echo "layout: no Magic rc file at $(MAGICRC), check PDK_ROOT"; exit 1; }
+	mkdir -p build/gds
+	rm -f $(GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $(LAYOUT_SCRIPT) < /dev/null
+	test -s $(GDS) || { echo "layout: Magic wrote no $(GDS)"; exit 1; }
+
+test:
+	$(TCLSH) tests/run.tcl
+
+signoff:
+	signoff run signoff/diode_comparator.toml
+
+clean:
+	rm -rf build

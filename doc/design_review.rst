@@ -1,0 +1,241 @@
+Design review findings
+======================
+
+The diode-switch comparator senses the receiver's switching node VSW against
+VRECT and pulls GATE low to turn on the PMOS diode switch M_P. The signed-off
+block is sized for a rising trip of 25 mV and a hysteresis of 30 mV
+(``-trip 25m -hyst 30m``), which puts the falling trip near −5 mV, below
+V_RECT. This page lists the findings of *Design review of the architecture*,
+each with its fix as carried into *elver-size architecture*, and the check
+that measures it in this project.
+
+Checks in the first cut
+-----------------------
+
+In this first cut the comparator is sized by hand in
+``designs/diode_comparator/sizing.tcl``. The xschem schematic is written from
+that sizing and the layout is drawn by a Magic Tcl script.
+``signoff run signoff/diode_comparator.toml`` runs three testbenches:
+
+* supply, with ``abstol=1e-15`` and ``iq_disabled_na`` listed in ``as_printed``
+* delay, with GATE loaded by the receiver's PMOS switch at 815 um
+* trip, two DC sweeps of VSW, up and then down, in 0.1 mV steps
+
+Where GATE never releases on the downward sweep, the trip testbench prints the
+rising trip minus the lower end of the sweep as a bound on the hysteresis. It
+also prints the falling trip as ``trip_fall_mv``.
+
+The following parts are not built yet. Each of them stands in
+``signoff/pending`` with its reason:
+
+* the commands ``lut``, ``stage``, ``comp`` and ``sheet``
+* the receiver, receiver_low, threshold, release and wake testbenches
+* the planted faults
+* the Verilog-A model and the datasheet
+* the tests that compare the trip testbench with a 300 us ramp, check
+  ``stage`` against a hand calculation, and check table interpolation
+
+When one of these parts is built, you move its entry in the tables below from
+"not built yet" to the check that now runs.
+
+Findings DR-1 to DR-10
+----------------------
+
+Numbers are from hand calculation and short ngspice runs on the kit's models
+at tt, unless a corner is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 13 28 24 22
+
+   * - ID
+     - Severity
+     - Title
+     - Failing case
+     - Fix
+     - Checked by
+   * - DR-1
+     - major
+     - Device tables without forward V_SB
+     - The pair shares one n-well at VRECT, so at the rising trip MP1's source
+       is 25 mV above its well (V_SB = −25 mV), while the tables started at
+       V_SB = 0. A lookup snapped to V_SB = 0 predicts the separate-well trip,
+       37.9 mV against 25.3 mV simulated at 27 °C (31.2 against 21.2 mV at
+       −40 °C, 44.1 against 28.9 mV at 85 °C), and fails the 10 mV trip check
+       on a correct circuit.
+     - The tables run V_SB from −0.3 V to 0.6 V, in 10 mV steps within
+       ±0.1 V, and interpolate in V_SB.
+     - Not built yet. The interpolation test at V_SB = −25 mV against a
+       direct operating point and ``comp -check`` will measure it. The trip
+       testbench already measures the hand-sized block directly, so no table
+       value enters a signed-off figure.
+   * - DR-2
+     - major
+     - Ideal gate sources hide the gate-drive loss
+     - A 0 to 1.8 V pulse source on a 1000 um hv NMOS delivers 3.46 pJ on
+       the rising edge and takes back 3.21 pJ on the falling edge, 0.25 pJ
+       net a period, while a real driver draws Q·V = 5.7 pJ from its rail.
+       The width sweep then moves the loss minimum to 5.5 times the predicted
+       width, and the efficiency reads 1 to 2 points high at 261 mV and 4 to
+       7 points high at 127 mV.
+     - Each switch gate in a testbench is driven by a CMOS inverter of kit
+       devices from its own 1.8 V DC source, and the gate-drive power is the
+       average power of that source. ``stage`` uses the gate charge
+       Q_G(V_RECT) from the tables (1.77 fF/um at 1.8 V for the hv NMOS)
+       instead of C_gg·V².
+     - Not built yet. A test that compares the simulated gate-drive power of
+       one switch at 125 kHz with Q_G·V·f from the tables will measure it
+       once ``lut`` exists. ``stage`` and the receiver testbenches stand in
+       ``signoff/pending``.
+   * - DR-3
+     - major
+     - A falling trip above V_RECT releases the switch with forward current
+     - At ``-trip 25m -hyst 20m`` the falling trip is +4.2, +5.0 and +5.7 mV
+       at −40, 27 and 85 °C. A fast release opens M_P with 0.2 to 0.4 mA
+       still flowing forward, the body diode lifts v_SW past the rising trip
+       and the comparator fires again. With the slow release of the planned
+       core (0.35 uA into 5 to 20 fF), M_P instead opens 130 to 260 ns late
+       at −0.4 to −0.8 mA, a recirculating current that no row limits.
+     - The block is sized at ``-trip 25m -hyst 30m`` for a falling trip near
+       −5 mV. The paper "180-nm CMOS Wideband Capacitor-free Inductively
+       Coupled Power Receiver and Charger" (Sec. IV-C) avoids the same
+       oscillation with a negative offset. ``comp`` reports the falling trip and the release current at
+       each corner and warns when the falling trip is positive. A turn-off
+       delay row of the project (at most 100 ns on a 0.1 mV/ns falling ramp)
+       keeps the release fast.
+     - The trip testbench in the signoff run prints ``trip_fall_mv``, held
+       below 0 mV by the rows described under the second table. Not built
+       yet: the release testbench (``delay_off_ns``), the ``comp`` warning
+       test and the receiver study of efficiency against hysteresis.
+   * - DR-4
+     - major
+     - A ramped trip testbench is not quasi-static
+     - v_COMP carries about 19 MΩ and 15 fF, a time constant of 0.3 to
+       0.5 us. DC sweeps give 25.9 mV rising and 5.9 mV falling, but a 40 us
+       ramp gives 27.7 and 3.2 mV, which is 4.5 mV too much hysteresis.
+       Halving the ramp rate still moves the falling trip by 1.1 mV. A ramp
+       settles only at about 300 us each way, which would put the mismatch
+       runs over the CI budget.
+     - The trip testbench is two DC sweeps of VSW, up and then down, in
+       0.1 mV steps (about 0.3 s a run).
+     - The trip testbench in the signoff run. The comparison with one 300 us
+       ramp at tt, within 0.5 mV, is not built yet and stands in
+       ``signoff/pending``.
+   * - DR-5
+     - major
+     - Mismatch rows were sampled only at tt
+     - The locked 3-sigma row named no corners. At ss and −40 °C the trip
+       mean is 20.9 mV with σ = 3.4 mV from the pair and mirror alone,
+       against 25.3 mV at tt with the same σ. With the mismatch of the bias
+       devices added, mean − 3σ at the cold edge approaches the 5 mV limit,
+       and that corner would not have been judged.
+     - The locked 3-sigma rows for the rising trip and the hysteresis list
+       all nine corners.
+     - The signoff run, with 40 fixed-seed samples of the trip testbench at
+       each of the nine corners. The note that closes either row names the
+       corners at which samples ran, as read from the run's ``report.json``.
+   * - DR-6
+     - major
+     - The power-stage budget was worked at widths that ``stage`` never
+       writes
+     - With the budget's own inputs, W = sqrt(a/b) gives W_N = 1870 um and
+       W_P = 730 um. With the kit's gate charge (1.77 fF/um rather than
+       C_gg = 2.3 fF/um at 1.8 V) it gives 2170 and 815 um, not 1000 and
+       400 um. The old split of 9 uW conduction against 2.6 uW gate drive
+       cannot be a minimum, where both parts are equal. The M_P gate is
+       1.5 pF, not 0.9 pF, and the gate drive is 4.2 uW.
+     - The budgets are redone at the stage optimum with the kit's gate
+       charge. The hand sizing and the delay testbench use M_P at 815 um.
+     - Not built yet. The ``stage`` hand-calculation test at the default
+       point will measure the widths. It stands in ``signoff/pending``.
+   * - DR-7
+     - minor
+     - The wake-up row could be met at 30% of the bias
+     - Scaling every bias current, the rising trip is 25.9 mV at full bias,
+       22.7 mV at 50% and 21.2 mV at 30%, because it cannot fall below
+       U_T·ln 2. A trip within 5 mV of its settled value is therefore reached
+       at 30% bias, when the release current is a third of its final value.
+     - Wake-up is the shortest delay from EN to a VSW step at which a step to
+       the settled rising trip + 5 mV pulls GATE low within 60 ns and a step
+       to the settled rising trip − 5 mV does not. The limit is 1 us.
+     - Not built yet. The wake testbench (``wake_ns``) will measure it and
+       stands in ``signoff/pending``.
+   * - DR-8
+     - minor
+     - The disabled current reads femtoamps at the cold corners
+     - A disabled block draws 4.1 fA at ss and −40 °C, so ``iq_disabled_na``
+       prints about 4e-6. That is below the default ngspice abstol of 1 pA
+       and can trip the signoff rules on figures that seem to lack their
+       unit's prefix.
+     - The supply testbench sets ``abstol=1e-15`` and lists
+       ``iq_disabled_na`` in ``as_printed``.
+     - The supply testbench in the signoff run, at the cold corners.
+   * - DR-9
+     - minor
+     - The doubled hysteresis device can void the trip run instead of
+       failing it
+     - At the 30 mV design point i_HYST is about 0.57·i_P2, so a doubled
+       M_HYST takes more than i_P2 out of the input of MN2. GATE never
+       releases, the falling-trip measure fails and signoff voids the run
+       instead of failing a row.
+     - Where GATE has not released by the end of the downward sweep, the
+       trip testbench prints the rising trip minus the lower end of the sweep
+       as a bound on the hysteresis. The bound exceeds 80 mV and fails the
+       40 mV limit.
+     - The trip testbench in the signoff run prints the bound. The planted
+       fault with M_HYST doubled, which exercises this path, is not built yet
+       and stands in ``signoff/pending``.
+   * - DR-10
+     - minor
+     - The 50 mV threshold stretch row is out of reach as planned
+     - Gate drive at the 261 mV widths is 4.2 uW and two EN-gated
+       comparators take about 1.7 uW, so eq. (9) alone gives 50.8 mV. Adding
+       conduction loss (which scales with v²) and body-diode loss, the net
+       output crosses zero at 53.7 mV with no delay, 56.2 mV at 10 ns and
+       70.4 mV at 60 ns. Reaching 50 mV would leave the comparators 0.8 uW,
+       an enable window of 0.5 us, which is half the wake-up time.
+     - No fix in the block. ``stage`` reports the threshold with the v² and
+       delay terms as well as eq. (9). The receiver study tries narrower
+       switches sized for low EMF. If none reaches 50 mV, the row is recorded
+       as out of reach with this analysis and the three attempts. It is a
+       stretch row and gates nothing.
+     - Not built yet. The threshold testbench (tt only) and ``stage`` will
+       measure it, and both stand in ``signoff/pending``.
+
+Cases from a second review of the plan
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 32 28 22
+
+   * - Case
+     - Title
+     - Failing case
+     - Handling
+     - Checked by
+   * - 1
+     - No row holds the falling trip below V_RECT
+     - An offset in the pair shifts both trips by the same amount. A sample
+       with +20 mV offset trips at +45 mV rising and +15 mV falling, which
+       passes the rising-trip and hysteresis rows. M_P is then released with
+       about 1.3 mA still flowing (R_P is about 11.4 Ω at 815 um), so the
+       comparator fires again.
+     - The trip testbench prints the falling trip as ``trip_fall_mv``. Rows
+       of the project require it to be below 0 mV at each corner, both
+       nominal and at mean + 3σ of the 40 mismatch samples. Note that a
+       sample which never releases prints the lower end of the sweep as its
+       falling trip and passes these rows. The hysteresis row catches that
+       sample, because its printed bound exceeds 80 mV.
+     - The trip testbench in the signoff run.
+   * - 2
+     - The threshold testbench could leave out the NMOS gate drive
+     - The gate drive of the two NMOS switches is
+       2 × 2170 um × 1.77 fF/um × (1.8 V)² × 125 kHz = 3.1 uW. If the net
+       output power omits it, eq. (9) gives 35 mV instead of 51 mV and the
+       stretch row passes falsely.
+     - The net output power of the threshold testbench is defined as in the
+       efficiency numerator. It is the power into VRECT less the average
+       power of the source that feeds the NMOS gate inverters.
+     - Not built yet. The threshold testbench stands in
+       ``signoff/pending``.

@@ -1,0 +1,3 @@
+# Trip with two decimal points
+
+point trip 2.5.0m

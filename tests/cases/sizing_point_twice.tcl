@@ -1,0 +1,4 @@
+# Trip given twice
+
+point trip 25m
+point trip 30m

@@ -1,0 +1,3 @@
+# Trip with two values
+
+point trip 25m 30m

@@ -1,0 +1,114 @@
+# Test harness
+package require Tcl 8.6
+
+namespace eval harness {}
+
+# Keep tests from ending the runner
+rename exit harness::exit
+proc exit {args} {
+    error "a test called exit"
+}
+
+# Pass when the script raises no error
+proc check {name script} {
+    if {[catch {uplevel 1 $script} message] == 1} {
+        harness::record fail $name $message
+        return 0
+    }
+    harness::record ok $name ""
+    return 1
+}
+
+# Pass when the script raises an error matching a glob pattern
+proc check_error {name script pattern} {
+    set status [catch {uplevel 1 $script} message]
+    if {$status != 1} {
+        harness::record fail $name "no error raised (result '$message')"
+        return 0
+    }
+    if {![string match $pattern $message]} {
+        harness::record fail $name "error '$message' does not match '$pattern'"
+        return 0
+    }
+    harness::record ok $name ""
+    return 1
+}
+
+# Raise an error unless an expression holds
+proc expect {expression {what ""}} {
+    if {![uplevel 1 [list expr $expression]]} {
+        if {$what eq ""} {
+            set what "expected $expression"
+        }
+        error "$what ([uplevel 1 [list subst -nocommands $expression]])"
+    }
+}
+
+proc expect_equal {actual expected} {
+    if {$actual ne $expected} {
+        error "expected '$expected', got '$actual'"
+    }
+}
+
+# Compare two numbers within a relative tolerance
+proc expect_near {actual expected {tolerance 1e-9}} {
+    if {![string is double -strict $actual]} {
+        error "expected a number near $expected, got '$actual'"
+    }
+    set scale [expr {max(abs($expected), 1e-300)}]
+    if {abs($actual - $expected) > $tolerance * $scale} {
+        error "expected $expected within [expr {$tolerance * 100}]%, got $actual"
+    }
+}
+
+# Run a command given as words or as one list
+#
+# Returns {exitcode stdout stderr} and never raises. Standard input is
+# /dev/null, so a command that reads it cannot hang the run.
+proc run_command {args} {
+    if {[llength $args] == 1} {
+        set args [lindex $args 0]
+    }
+    set channel [file tempfile outputFile]
+    close $channel
+    set channel [file tempfile errorFile]
+    close $channel
+
+    set status [catch {exec {*}$args < /dev/null > $outputFile 2> $errorFile} message options]
+
+    set streams {}
+    foreach path [list $outputFile $errorFile] {
+        set channel [open $path r]
+        lappend streams [read $channel]
+        close $channel
+        file delete $path
+    }
+    lassign $streams stdout stderr
+
+    # Turn the exec error into an exit code
+    set code 0
+    if {$status} {
+        set errorcode [dict get $options -errorcode]
+        switch -- [lindex $errorcode 0] {
+            CHILDSTATUS {
+                set code [lindex $errorcode 2]
+            }
+            CHILDKILLED {
+                set code -1
+                append stderr "killed by [lindex $errorcode 2]\n"
+            }
+            default {
+                set code 127
+                append stderr "$message\n"
+            }
+        }
+    }
+    return [list $code $stdout $stderr]
+}
+
+# Load the package
+foreach harness::file [lsort [glob -directory [file join $::root lib elver] *.tcl]] {
+    if {[file tail $harness::file] ne "pkgIndex.tcl"} {
+        source $harness::file
+    }
+}

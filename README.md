@@ -1,0 +1,77 @@
+# elver-size
+
+elver-size sizes the capacitor-free switched-inductor power receiver on the thick-oxide devices of IHP SG13G2 (`sg13_hv_nmos` and `sg13_hv_pmos`). It is a plain Tcl 8.6 tool that turns the receiver's design equations into device sizes, xschem schematics, ngspice testbenches and a CACE datasheet. The sizing is proved on one real block, the diode-switch comparator with its CTAT bias and gate driver. That block is laid out by a Magic Tcl script and signed off by the `signoff` command after DRC, LVS and parasitic extraction.
+
+## Setting up
+
+You need Tcl 8.6, ngspice, xschem, Magic, netgen, KLayout and `signoff` on your PATH, and `PDK_ROOT` must name a folder that contains `ihp-sg13g2`. From the top of the repository, run:
+
+```
+make
+make test
+```
+
+`make` first runs `make deps`, which installs the Debian packages that are missing (tcl, tcllib, rsync and patch) with `apt-get` and stops with one line for each EDA tool that is not on PATH. Those tools are never installed from apt, because `signoff` runs the builds on PATH. `make` then writes the block netlist and the layout. `make test` runs the project's tests and ends with the line `N passed, N failed`.
+
+## Commands
+
+You run the tool as `bin/elver-size COMMAND -option value ...`, and `bin/elver-size -help` lists the commands. Numbers take SPICE suffixes (`125k`, `261m`, `0.45u`, `1meg`). Note that `M` means milli, as in SPICE.
+
+| Command | Example | Output | State |
+|---|---|---|---|
+| `lut` | `elver-size lut -dev sg13_hv_pmos -l 0.45u` | `build/lut/DEVICE_L.lut` | not built yet |
+| `stage` | `elver-size stage -f0 125k -q 29 -rs 9.66 -vemf 261m -vrect 1.8` | `designs/receiver/stage.tcl` | not built yet |
+| `comp` | `elver-size comp -vrect 1.8 -iq 5u -trip 25m -hyst 30m` | `designs/diode_comparator/sizing.tcl`, schematics, testbenches | not built yet |
+| `sheet` | `elver-size sheet comp` | `designs/diode_comparator/cace/diode_comparator.yaml` | not built yet |
+
+A command that is not built yet prints one line on stderr, writes nothing and exits with status 2. Until `comp` is built, the comparator is sized by hand in `designs/diode_comparator/sizing.tcl`.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | the command finished |
+| 1 | a simulation failed, and the message names its run folder |
+| 2 | a missing value, a garbled number, an unknown option or command, a device that the kit does not have, or a length below the device minimum (0.45 um for both hv devices), and nothing is written |
+
+Every ngspice run has its own folder, `build/runs/NAME`, which holds the deck, a copy of the kit's `.spiceinit` and the output in `ngspice.out`. ngspice is run there with `PDK=ihp-sg13g2` and one thread. A run fails on a non-zero exit or on any line of output that begins with `Error`.
+
+## Make targets
+
+| Target | What it does |
+|---|---|
+| `make` | `make deps`, then `make netlist` and `make layout` |
+| `make deps` | installs missing Debian packages and checks the EDA tools and the kit |
+| `make netlist` | writes `build/netlist/diode_comparator.spice` from the sizing |
+| `make schematic` | writes the xschem schematic and symbol (run by the sizing step) |
+| `make layout` | runs the Magic layout script and writes `build/gds/diode_comparator.gds` |
+| `make test` | `tclsh tests/run.tcl` |
+| `make signoff` | `signoff run signoff/diode_comparator.toml` |
+| `make clean` | removes `build/` |
+
+`make netlist` and `make layout` delete their old output first, so a script that fails can never leave a stale file behind.
+
+## Tests
+
+`tclsh tests/run.tcl` sources every `tests/test_*.tcl` in a fresh interpreter. You can give a glob pattern to run some of them, for example `tclsh tests/run.tcl units`. Each case prints one line as it runs (`ok`, `FAIL` with the message, or `miss`), and the last line is `N passed, N failed`. The exit status is 1 when any case failed. An error outside a case counts as one failure of its file.
+
+Inside a test file, `$::root` is the repository root and every file of `lib/elver/` has been sourced. These commands are provided:
+
+| Command | Passes or returns |
+|---|---|
+| `check NAME SCRIPT` | passes when SCRIPT raises no error |
+| `check_error NAME SCRIPT PATTERN` | passes when SCRIPT raises an error whose message matches the glob PATTERN |
+| `run_command WORDS` | runs an external command with stdin from `/dev/null` and returns `{exitcode stdout stderr}`, never raising |
+| `expect EXPRESSION ?TEXT?` | raises an error unless the expression holds |
+| `expect_equal ACTUAL EXPECTED` | raises an error unless both strings are equal |
+| `expect_near ACTUAL EXPECTED ?TOLERANCE?` | raises an error unless the numbers agree within a relative tolerance (default 1e-9) |
+
+A case name must be one word and must be unique across all files. A case that is known to fail stays in its file and is listed in `tests/misses.txt` with the case name, a space and the reason. A listed case that fails prints `miss NAME (listed)` and is not counted as failed. A listed case that passes is counted as passed and reported as `listed miss now passes`, so its line can be removed.
+
+## Sign-off
+
+The project needs the `signoff` command, which comes with the machine and must be on your PATH. `make signoff` runs `signoff run signoff/diode_comparator.toml` on what you have built, so run `make` first. A whole run takes minutes and writes its report to `build/signoff/diode_comparator/report.json`.
+
+The last line of the run is the verdict. Only `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which holds every row not met yet and every part not built yet, each with a plain reason. A row under which nothing fails any more must be removed from `signoff/pending`.
+
+## Continuous integration
+
+`.ci/run` installs the Debian packages that are missing, creates the xschem folder in `HOME` (which may be empty), and runs `make deps`, `make netlist`, `make layout` and `make test`. It then runs `signoff run signoff/diode_comparator.toml` whole, prints `signoff/pending` and the wall time of each step, and fails when any step or signoff exits non-zero. Signoff is stopped after 45 minutes to keep the whole run inside one hour on a two-core machine.
