@@ -17,7 +17,7 @@ APT_TOOLS = tclsh:tcl rsync:rsync patch:patch
 # builds on PATH and a second copy from apt would differ from them.
 MACHINE_TOOLS = ngspice xschem magic netgen klayout signoff
 
-.PHONY: all deps netlist schematic layout test signoff clean
+.PHONY: all deps netlist schematic layout views test signoff clean
 
 all: deps
 	$(MAKE) netlist layout
@@ -71,9 +71,11 @@ deps:
 
 netlist schematic layout: export PDK = ihp-sg13g2
 
+# Rebuild the schematic from the sizing, then netlist it with xschem
 netlist:
-	rm -f $(NETLIST)
-	$(TCLSH) scripts/netlist.tcl spice
+	rm -f $(NETLIST) build/xschem/diode_comparator.sch build/xschem/diode_comparator.sym
+	$(TCLSH) scripts/netlist.tcl schematic -dir build/xschem
+	$(TCLSH) scripts/netlist.tcl spice -dir build/xschem
 	test -s $(NETLIST) || { echo "netlist: scripts/netlist.tcl wrote no $(NETLIST)"; exit 1; }
 
 # Run by the sizing step only
@@ -90,6 +92,11 @@ layout:
 
 test:
 	$(TCLSH) tests/run.tcl
+
+# Copy the rebuilt hand-over views over the committed ones
+views: netlist layout
+	cp build/xschem/diode_comparator.sch build/xschem/diode_comparator.sym designs/diode_comparator/xschem/
+	cp build/lef/diode_comparator.lef designs/diode_comparator/lef/
 
 signoff:
 	signoff run signoff/diode_comparator.toml

@@ -8,6 +8,7 @@ if {[catch {package require elver} message]} {
     exit 1
 }
 
+# Print the usage and stop
 proc usage {} {
     puts stderr "usage: tclsh scripts/netlist.tcl schematic|spice ?-sizing FILE? ?-dir FOLDER? ?-out FILE?"
     exit 2

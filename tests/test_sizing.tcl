@@ -1,7 +1,9 @@
 # Sizing reader tests
 
+# List the keys the pair needs
 set pair {MP1 {w l ng} MP2 {w l ng}}
 
+# Read a sizing from tests/cases
 proc case_sizing {name} {
     return [elver::sizing::read [file join $::root tests cases $name.tcl]]
 }
@@ -86,6 +88,7 @@ check_error sizing_no_exec {
     case_sizing sizing_command
 } "*invalid command name \"exec\""
 
+# Refuse a repeated key
 check_error sizing_key_twice {
     case_sizing sizing_key_twice
 } "*MP1*w*twice*"

@@ -1,5 +1,6 @@
 # Schematic writer and xschem netlist tests
 
+# Read the sizings and clear the scratch folder
 set design [elver::sizing::read [file join $::root designs diode_comparator sizing.tcl]]
 set changed [elver::sizing::read [file join $::root tests cases comparator_changed.tcl]]
 set committed [file join $::root designs diode_comparator xschem]
@@ -9,6 +10,7 @@ set scratch [file join $::root build tests xschem]
 file delete -force $scratch
 file mkdir $scratch
 
+# Read a file as bytes
 proc slurp {path} {
     set channel [open $path r]
     fconfigure $channel -translation binary
@@ -17,7 +19,7 @@ proc slurp {path} {
     return $text
 }
 
-# Devices of a netlist by name, with the kit symbols' defaults dropped
+# Index a netlist's devices by name, dropping the kit defaults
 proc device_lines {text} {
     set devices [dict create]
     foreach line [split $text \n] {
@@ -292,6 +294,8 @@ check_error xschem_check_empty {
 # Stop the script with one line when xschem is missing or fails
 set fakeBin [file join $scratch bin]
 file mkdir $fakeBin
+
+# Write a fake xschem script
 proc fake_xschem {body} {
     set path [file join $::fakeBin xschem]
     set channel [open $path w]
@@ -300,6 +304,7 @@ proc fake_xschem {body} {
     file attributes $path -permissions 0755
 }
 
+# Expect an exit status and one matching stderr line
 proc expect_failure {result code pattern} {
     lassign $result exitcode out err
     if {$exitcode != $code} {

@@ -5,7 +5,7 @@ namespace eval elver::xschem {
     variable cell diode_comparator
     variable generator "tclsh scripts/netlist.tcl schematic"
 
-    # Kit symbol and pin offsets, pins in the model's order
+    # Map each model to its kit symbol and pin offsets, in pin order
     variable symbols {
         sg13_hv_nmos {sg13g2_pr/sg13_hv_nmos.sym {20 -30 -20 0 20 30 20 0}}
         sg13_hv_pmos {sg13g2_pr/sg13_hv_pmos.sym {20 30 -20 0 20 -30 20 0}}
@@ -14,11 +14,11 @@ namespace eval elver::xschem {
         cap_cmim     {sg13g2_pr/cap_cmim.sym     {0 -30 0 30}}
     }
 
-    # Port directions and pin symbols
+    # Map ports to directions and pin symbols
     variable directions {VRECT inout VSW in EN in GATE out VSS inout}
     variable pins {in ipin out opin inout iopin}
 
-    # Defaults that the kit symbols add to every netlisted device
+    # Accept the defaults that the kit symbols add to every device
     variable defaults {m 1 b 0}
 
     variable header "v {xschem version=3.4.7 file_version=1.2}"
@@ -85,12 +85,12 @@ proc elver::xschem::Attributes {name model nets params} {
     }
     switch -- $model {
         rppd {
-            # The body net is an attribute of the kit symbol, not a pin
+            # Pass the body net as an attribute, because the kit symbol has no body pin
             lappend words model=rppd body=[lindex $nets 2] spiceprefix=X b=0 m=1
         }
         pnpMPA {
-            # The kit symbol computes a and p from w and l, so the area and
-            # perimeter of the sizing are passed through a format of its own
+            # Pass the sizing's area and perimeter through a custom format,
+            # because the kit symbol computes a and p from w and l
             lappend words model=pnpMPA spiceprefix=X \
                 {format="@spiceprefix@name @pinlist @model a=@a p=@p"} \
                 {lvs_format="Q@name @pinlist @model a=@a p=@p"}
@@ -209,6 +209,8 @@ proc elver::xschem::netlist {schematic output {log ""}} {
     set command [list xschem -n -s -q -x -r --rcfile $rcfile \
         --tcl {set undo_type memory} --tcl {set top_is_subckt 1} \
         -o $folder -N $name $schematic]
+
+    # Set PDK for this run only, because the kit's xschemrc builds its paths from it
     set saved [array get env PDK]
     set env(PDK) ihp-sg13g2
     set status [catch {exec {*}$command < /dev/null > $log 2>@1} message options]

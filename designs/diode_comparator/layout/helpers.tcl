@@ -1,35 +1,57 @@
-# Helpers for diode_comparator.tcl: geometry, device items, straps.
-# An item is a dict: name row x1 x2 y1 y2 insts terms kind [extra]
-#   terms: list of {net x y kind xs}; kind m2 (Metal2 already there), g (gate bar, via1
-#   added), v1 (Metal1 there, via1 added), v1p (via1 and a Metal1 pad added), m4 (Metal4
-#   there).  xs is the x of the vertical strap (a Metal2 jog joins x to xs).
+# Diode comparator layout helpers
 
+# Convert metres to microns on the 5 nm grid
 proc um {v} { expr {round($v * 1e6 / 0.005) * 0.005} }
+
+# Snap microns to the 5 nm grid
 proc g {v} { expr {round($v / 0.005) * 0.005} }
+
+# Format a snapped coordinate
 proc f {v} { format %.3f [g $v] }
 
+# Paint a rectangle
 proc rect {layer x1 y1 x2 y2} {
     box [f $x1]um [f $y1]um [f $x2]um [f $y2]um
     paint $layer
 }
+
+# Paint a square cut around a point
 proc via {type x y {s 0.2}} {
     set h [expr {$s / 2.0}]
     rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
+
+# Add an item to the placement
+# An item is a dict with the keys name, row, x1, x2, y1, y2, insts, terms and kind, and
+# optionally extra, a command that draws more shapes once the item is in its row.
 proc additem {it} { lappend ::items $it }
 
-# Create a kit device at lower-left (x, y); returns {celldef originx originy width height}
+# Generate a kit device with its lower left at (x, y)
 array set ::ownbb {}
 proc gen {cell inst x y params} {
     box [f $x]um [f $y]um [f $x]um [f $y]um
     magic::gencell sg13g2::$cell $inst {*}$params
     set def [instance list celldef $inst]
+
+    # Move the bounding box onto (x, y)
+    select clear
+    select cell $inst
+    lassign [select bbox] bx by
+    set mx [g [expr {$x - $bx}]]
+    set my [g [expr {$y - $by}]]
+    if {$mx > 0} { move e [f $mx]um } elseif {$mx < 0} { move w [f [expr {-$mx}]]um }
+    if {$my > 0} { move n [f $my]um } elseif {$my < 0} { move s [f [expr {-$my}]]um }
+    select clear
+
+    # Cache the cell's own bounding box
     if {![info exists ::ownbb($def)]} {
         load $def
         select top cell
         set ::ownbb($def) [box values]
         load diode_comparator
     }
+
+    # Return the cell, its origin and its size
     lassign $::ownbb($def) a b c d
     return [list $def [expr {$x - $a}] [expr {$y - $b}] [expr {$c - $a}] [expr {$d - $b}]]
 }
@@ -55,22 +77,32 @@ proc shift_item {it dy} {
     return $it
 }
 
-# ------------------------------------------------------------------ MOS
-# strips: nf+1 nets left to right; gates: nf nets.  Row P has its gate contacts at the
-# bottom (towards the channel), row N at the top.
+# Generate a MOS with its terminals
+# The strips are the nf + 1 diffusion nets from left to right and the gates the nf gate
+# nets. Gate contacts face the channel (bottom in row P, top in row N).
 proc mos {row inst model wf l strips gates x {y 0}} {
     set nf [llength $gates]
     set tc [expr {$row eq "N"}]
     set bc [expr {$row eq "P"}]
     lassign [gen $model $inst $x $y [list w $wf l $l nf $nf m 1 topc $tc botc $bc \
         viagate 0 doports 0 guard 0]] def ox oy w h
+    # The kit cell puts the channel 0.095 off its centre, away from the gate contact,
+    # and the gate contact row 0.22 beyond the channel edge. Strips are at l + 0.38 pitch.
     set pitch [expr {$l + 0.38}]
+    set yc [expr {$row eq "P" ? $oy + 0.095 : $oy - 0.095}]
     set terms {}
+
+    # Add the diffusion terminals
+    # Narrow fingers are given a Metal1 pad (kind m2p), because their dog-bone contact
+    # has less Metal1 than the minimum area (M1.d).
+    set sk [expr {$wf < 0.45 ? "m2p" : "m2"}]
     for {set i 0} {$i <= $nf} {incr i} {
         set xs [g [expr {$ox + ($i - $nf / 2.0) * $pitch}]]
-        lappend terms [list [lindex $strips $i] $xs [g $oy] m2 $xs]
+        lappend terms [list [lindex $strips $i] $xs [g $yc] $sk $xs]
     }
-    set yg [expr {$row eq "P" ? $oy - ($wf / 2.0 + 0.22) : $oy + ($wf / 2.0 + 0.22)}]
+
+    # Add the gate terminals 0.1 outside the contact centre
+    set yg [expr {$row eq "P" ? $yc - ($wf / 2.0 + 0.22) - 0.1 : $yc + ($wf / 2.0 + 0.22) + 0.1}]
     for {set i 0} {$i < $nf} {incr i} {
         set xs [g [expr {$ox + ($i + 0.5 - $nf / 2.0) * $pitch}]]
         lappend terms [list [lindex $gates $i] $xs [g $yg] g $xs]
@@ -79,51 +111,155 @@ proc mos {row inst model wf l strips gates x {y 0}} {
         y2 [expr {$y + $h}] insts [list $inst] terms $terms kind mos]
 }
 
-# ------------------------------------------------------------------ resistor chain
-# n rppd bars in one kit cell (nx = n), joined in series by Metal1 at alternating ends.
-# End a at the bottom of bar 0; end b at the free end of the last bar.
+# Build a chain of n standing rppd bars
+# Metal1 links join the bars in series at alternating heads. End a is at the channel
+# head of bar 0 and end b at the free head of the last bar.
 proc rchain {row inst w l n a b x} {
-    lassign [gen rppd $inst $x 0 [list w $w l $l m 1 nx $n guard 0 vias 0 bar 0 \
+    # Copy one kit bar at the kit pitch (w + 0.48)
+    lassign [gen rppd ${inst}_1 $x 0 [list w $w l $l m 1 nx 1 guard 0 vias 0 bar 0 \
         doports 0 snake 0]] def ox oy W H
-    set fw [expr {($W - 0.48 * ($n - 1)) / double($n)}]
-    set dx [expr {$fw + 0.48}]
-    set yh [expr {$l / 2.0 + 0.24}]
-    set x0 [expr {$x + $fw / 2.0}]
+    set dx [g [expr {$w + 0.48}]]
+    set insts [list ${inst}_1]
+    for {set k 1} {$k < $n} {incr k} {
+        set xk [expr {$x + $k * $dx}]
+        putcell $def ${inst}_[expr {$k + 1}] $xk 0
+        lappend insts ${inst}_[expr {$k + 1}]
+    }
+
+    # Find the heads near and far from the channel
+    set x0 $ox
+    set yh [expr {$l / 2.0 + 0.28}]
+    set sn [expr {$row eq "P" ? -1.0 : 1.0}]
+    set ynear [g [expr {$oy + $sn * $yh}]]
+    set yfar [g [expr {$oy - $sn * $yh}]]
+
+    # Link the bars at alternating heads
     set links {}
     for {set k 0} {$k < $n - 1} {incr k} {
-        set y [expr {$k % 2 == 0 ? $oy + $yh : $oy - $yh}]
+        set y [expr {$k % 2 == 0 ? $yfar : $ynear}]
         lappend links [list [expr {$x0 + $k * $dx}] [expr {$x0 + ($k + 1) * $dx}] $y]
     }
+
+    # Bring out both ends, jogging b out of a far head
     set xl [g [expr {$x0 + ($n - 1) * $dx}]]
-    set terms [list [list $a [g $x0] [g [expr {$oy - $yh}]] v1 [g $x0]]]
-    set x2 [expr {$x + $W}]
+    set terms [list [list $a [g $x0] $ynear v1 [g $x0]]]
+    set x2 [expr {$x + ($n - 1) * $dx + $W}]
     if {$n % 2 == 0} {
-        lappend terms [list $b $xl [g [expr {$oy - $yh}]] v1 $xl]
+        lappend terms [list $b $xl $ynear v1 $xl]
     } else {
-        set xj [g [expr {$xl + $fw / 2.0 + 0.55}]]
-        lappend terms [list $b $xl [g [expr {$oy + $yh}]] v1 $xj]
-        set x2 [expr {$xj + 0.3}]
+        set xj [g [expr {$xl + $w / 2.0 + 0.55}]]
+        lappend terms [list $b $xl $yfar v1 $xj]
+        set x2 [expr {max($x2, $xj + 0.3)}]
     }
-    return [dict create name $inst row $row x1 $x x2 $x2 y1 0 y2 $H insts [list $inst] \
-        terms $terms kind res links $links extra rchain_links]
+
+    # Record the EXTBlock (111/0) box, poly grown by 0.18, which Magic does not write
+    set ext [list [expr {$x0 - $w / 2.0 - 0.18}] [expr {$oy - $l / 2.0 - 0.61}] \
+                  [expr {$xl + $w / 2.0 + 0.18}] [expr {$oy + $l / 2.0 + 0.61}]]
+    return [dict create name $inst row $row x1 $x x2 $x2 y1 0 y2 $H insts $insts \
+        terms $terms kind res links $links ext $ext extra rchain_links]
 }
+
+# Copy a cell to (x, y), turned a quarter if asked
+proc putcell {def inst x y {rot 0}} {
+    box [f $x]um [f $y]um [f $x]um [f $y]um
+    select clear
+    getcell $def
+    identify $inst
+    select clear
+    select cell $inst
+    if {$rot} { clockwise 90 }
+    lassign [select bbox] bx by
+    set mx [g [expr {$x - $bx}]]
+    set my [g [expr {$y - $by}]]
+    if {$mx > 0} { move e [f $mx]um } elseif {$mx < 0} { move w [f [expr {-$mx}]]um }
+    if {$my > 0} { move n [f $my]um } elseif {$my < 0} { move s [f [expr {-$my}]]um }
+    select clear
+}
+
+# Build the chain with its bars lying down
+# Bar 0 lies nearest the channel. End a is at its left head and end b at the free head
+# of the last bar.
+proc rchain_h {row inst w l n a b x} {
+    # Generate one bar for its cell and remove the instance
+    lassign [gen rppd ${inst}_tmp $x 0 [list w $w l $l m 1 nx 1 guard 0 vias 0 bar 0 \
+        doports 0 snake 0]] def ox oy W H
+    select clear
+    select cell ${inst}_tmp
+    delete
+    select clear
+
+    # Place the bars turned, bar 0 nearest the channel
+    set dx [g [expr {$w + 0.48}]]
+    set Ht [expr {($n - 1) * $dx + $W}]
+    set insts {}
+    set yc {}
+    for {set k 0} {$k < $n} {incr k} {
+        set yk [expr {$row eq "N" ? $Ht - $W - $k * $dx : $k * $dx}]
+        putcell $def ${inst}_[expr {$k + 1}] [expr {$x + 0.9}] $yk 1
+        lappend insts ${inst}_[expr {$k + 1}]
+        lappend yc [g [expr {$yk + $W / 2.0}]]
+    }
+
+    # Link the bars at alternating heads
+    set xc [expr {$x + 0.9 + $H / 2.0}]
+    set hx [expr {$l / 2.0 + 0.28}]
+    set xL [g [expr {$xc - $hx}]]
+    set xR [g [expr {$xc + $hx}]]
+    set vlinks {}
+    for {set k 0} {$k < $n - 1} {incr k} {
+        lappend vlinks [list [expr {$k % 2 == 0 ? $xR : $xL}] [lindex $yc $k] [lindex $yc $k+1]]
+    }
+
+    # Bring out both ends
+    set terms [list [list $a $xL [lindex $yc 0] v1 $xL]]
+    set yb [lindex $yc end]
+    if {$n == 1} {
+        lappend terms [list $b $xR $yb v1 $xR]
+    } elseif {$n % 2 == 0} {
+        lappend terms [list $b $xL $yb v1 [g [expr {$xL - 0.7}]]]
+    } else {
+        lappend terms [list $b $xR $yb v1 [g [expr {$xR + 0.7}]]]
+    }
+
+    # Record the EXTBlock box
+    set ymin [tcl::mathfunc::min {*}$yc]
+    set ymax [tcl::mathfunc::max {*}$yc]
+    set ext [list [expr {$xc - $l / 2.0 - 0.61}] [expr {$ymin - $w / 2.0 - 0.18}] \
+                  [expr {$xc + $l / 2.0 + 0.61}] [expr {$ymax + $w / 2.0 + 0.18}]]
+    return [dict create name $inst row $row x1 $x x2 [expr {$x + $H + 1.8}] y1 0 y2 $Ht \
+        insts $insts terms $terms kind res links {} vlinks $vlinks ext $ext extra rchain_links]
+}
+
+# Draw a chain's links and queue its EXTBlock box
 proc rchain_links {it yTapN} {
     set dy [dict get $it dy]
+    lassign [dict get $it ext] a b c d
+    lappend ::extblock [list $a [expr {$b + $dy}] $c [expr {$d + $dy}]]
     foreach lk [dict get $it links] {
         lassign $lk xa xb y
         set y [expr {$y + $dy}]
         rect metal1 [expr {$xa - 0.23}] [expr {$y - 0.145}] [expr {$xb + 0.23}] [expr {$y + 0.145}]
     }
+    if {[dict exists $it vlinks]} {
+        foreach lk [dict get $it vlinks] {
+            lassign $lk x ya yb
+            rect metal1 [expr {$x - 0.145}] [expr {min($ya, $yb) + $dy - 0.23}] \
+                        [expr {$x + 0.145}] [expr {max($ya, $yb) + $dy + 0.23}]
+        }
+    }
 }
 
-# ------------------------------------------------------------------ pnpMPA
+# Generate a pnpMPA from its area and perimeter
 proc pnp {row inst a p x} {
+    # Solve the emitter sides from a and p
     set a [expr {$a * 1e12}]
     set p [expr {$p * 1e6}]
     set s [expr {$p / 2.0}]
     set w [expr {($s + sqrt(max(0.0, $s * $s - 4.0 * $a))) / 2.0}]
     set l [expr {$a / $w}]
     lassign [gen pnpMPA $inst $x 0 [list w [f $w] l [f $l] doports 0]] def ox oy W H
+
+    # Add the emitter and VSS terminals
     set yC [expr {$H - 0.485}]
     set yB [expr {$yC - 1.335}]
     set terms [list \
@@ -134,9 +270,7 @@ proc pnp {row inst a p x} {
         insts [list $inst] terms $terms kind pnp]
 }
 
-# ------------------------------------------------------------------ MIM capacitor
-# PLUS is the top plate (TopMetal1), brought down through TopVia1 and Via4 to a Metal4
-# strap; MINUS is the Metal5 bottom plate, tab and Via4 to a Metal4 strap.
+# Generate a MIM capacitor
 proc cmim {row inst w l plus minus x} {
     lassign [gen cap_cmim $inst $x 0 [list w $w l $l doports 0]] def ox oy W H
     set xm [g [expr {$x + 1.0}]]
@@ -146,6 +280,10 @@ proc cmim {row inst w l plus minus x} {
     return [dict create name $inst row $row x1 $x x2 [expr {$x + $W}] y1 0 y2 $H \
         insts [list $inst] terms $terms kind cap xm $xm xp $xp extra cmim_tabs]
 }
+
+# Bring both plates down to Metal4
+# The top plate (plus, TopMetal1) goes down through TopVia1 and Via4, and the Metal5
+# bottom plate (minus) through a tab and Via4.
 proc cmim_tabs {it yTapN} {
     set y2 [dict get $it y2]
     set xm [dict get $it xm]
@@ -158,13 +296,15 @@ proc cmim_tabs {it yTapN} {
     via via4 $xp [expr {$y2 + 2.2}]
 }
 
-# ------------------------------------------------------------------ taps
+# Draw a horizontal tap strip
 proc tapstrip {type a b y} {
     if {$type eq "n"} { set d hvnsd; set c hvnsc } else { set d hvpsd; set c hvpsc }
     rect $d $a [expr {$y - 0.18}] $b [expr {$y + 0.18}]
     rect $c [expr {$a + 0.1}] [expr {$y - 0.08}] [expr {$b - 0.1}] [expr {$y + 0.08}]
     rect metal1 [expr {$a + 0.05}] [expr {$y - 0.13}] [expr {$b - 0.05}] [expr {$y + 0.13}]
 }
+
+# Draw a vertical tap strip
 proc tapside {type x y1 y2} {
     if {$type eq "n"} { set d hvnsd; set c hvnsc } else { set d hvpsd; set c hvpsc }
     rect $d [expr {$x - 0.18}] $y1 [expr {$x + 0.18}] $y2
@@ -172,10 +312,10 @@ proc tapside {type x y1 y2} {
     rect metal1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
 }
 
-# ------------------------------------------------------------------ MN1/MN2 mirror
-# One multi-finger device with shared sources: dummy, pairs of fingers sharing a drain
-# (A = MN1, B = MN2, A pairs split around the B pairs), dummy; inside a p-tap ring whose
-# top side is the row's tap strip.
+# Build the MN1/MN2 mirror as one device
+# The fingers share sources and form drain-sharing pairs, with the MN1 pairs (A) split
+# around the MN2 pairs (B) and a dummy at each end. A p-tap ring surrounds the device,
+# with the row's tap strip as its top side.
 proc mirror {row x} {
     global S topo
     lassign [lindex [dict get $topo MN1] 1] dA gA sA
@@ -188,6 +328,8 @@ proc mirror {row x} {
     if {abs($wf - $wfB) > 0.001 || $ngA % 2 || $ngB % 2 || $sA ne $sB} {
         error "mirror: MN1/MN2 need equal finger widths, even ng and a common source"
     }
+
+    # Order the finger pairs
     set nA [expr {$ngA / 2}]
     set nB [expr {$ngB / 2}]
     set pairs [concat [lrepeat [expr {($nA + 1) / 2}] $dA] [lrepeat $nB $dB] \
@@ -200,6 +342,8 @@ proc mirror {row x} {
     }
     lappend strips $sA
     lappend gates $sA
+
+    # Generate the device inside its ring margin
     set it [mos $row XMN12 sg13_hv_nmos $wf $l $strips $gates [expr {$x + 1.2}] 1.2]
     dict set it x1 $x
     dict set it x2 [expr {[dict get $it x2] + 1.2}]
@@ -208,6 +352,8 @@ proc mirror {row x} {
     dict set it extra mirror_ring
     return $it
 }
+
+# Draw the mirror's p-tap ring
 proc mirror_ring {it yTapN} {
     set x1 [expr {[dict get $it x1] + 0.45}]
     set x2 [expr {[dict get $it x2] - 0.45}]
@@ -217,10 +363,9 @@ proc mirror_ring {it yTapN} {
     tapstrip p [expr {$x1 - 0.18}] [expr {$x2 + 0.18}] $yb
 }
 
-# ------------------------------------------------------------------ MP1/MP2 pair
-# Two rows of single fingers, row 1 (in row P) ABBA.., row 2 (in row N) BAAB.., a dummy
-# at each row end, all in one n-well with an n-tap ring around both rows and the channel
-# between them.
+# Build the MP1/MP2 pair in both rows
+# Single fingers run ABBA in row P and BAAB in row N, with a dummy at each row end. One
+# n-well with an n-tap ring holds both rows and the channel between them.
 proc pair_rows {x} {
     global S topo
     lassign [lindex [dict get $topo MP1] 1] dA gA sA bA
@@ -229,6 +374,8 @@ proc pair_rows {x} {
     if {$ng != int([elver::sizing::value $S MP2 ng])} { error "pair: MP1 and MP2 differ in ng" }
     set wf [um [expr {[elver::sizing::value $S MP1 w] / $ng}]]
     set l [um [elver::sizing::value $S MP1 l]]
+
+    # Interleave the fingers
     set seq1 {}
     for {set i 0} {$i < $ng} {incr i} {
         lappend seq1 [expr {($i % 4 == 0 || $i % 4 == 3) ? "A" : "B"}]
@@ -237,12 +384,14 @@ proc pair_rows {x} {
     set net(A) [list $dA $gA $sA]
     set net(B) [list $dB $gB $sB]
     set net(D) [list $bA $bA $bA]
+
+    # Place each row of fingers
     set res {}
     foreach row {P N} seq [list $seq1 $seq2] {
-        set xf [expr {$x + 1.0}]
+        set xf [expr {$x + 1.4}]
         set terms {}
         set insts {}
-        set y0 [expr {$row eq "P" ? 0.0 : 1.0}]
+        set y0 [expr {$row eq "P" ? 0.0 : 1.4}]
         set k 0
         foreach c [concat D $seq D] {
             lassign $net($c) d gg s
@@ -253,12 +402,14 @@ proc pair_rows {x} {
             set xf [dict get $it x2]
             incr k
         }
-        set x1 [expr {$xf + 1.0}]
-        additem [dict create name pair$row row $row x1 $x x2 $x1 y1 0 y2 [expr {$h + 1.0}] \
+        set x1 [expr {$xf + 1.4}]
+        additem [dict create name pair$row row $row x1 $x x2 $x1 y1 0 y2 [expr {$h + 1.4}] \
             insts $insts terms $terms kind pair]
     }
     return $x1
 }
+
+# Draw the pair's n-well and n-tap ring
 proc pair_ring {placed yVRECT} {
     foreach it $placed {
         if {[dict get $it name] eq "pairP"} { set P $it }
@@ -269,15 +420,16 @@ proc pair_ring {placed yVRECT} {
     set ya [dict get $N y1]
     set yb [dict get $P y2]
     rect nwell $xa $ya $xb $yb
-    set xl [expr {$xa + 0.48}]
-    set xr [expr {$xb - 0.48}]
-    set yl [expr {$ya + 0.48}]
-    set yh [expr {$yb - 0.48}]
+    set xl [expr {$xa + 0.85}]
+    set xr [expr {$xb - 0.85}]
+    set yl [expr {$ya + 0.85}]
+    set yh [expr {$yb - 0.85}]
     tapside n $xl [expr {$yl - 0.18}] [expr {$yh + 0.18}]
     tapside n $xr [expr {$yl - 0.18}] [expr {$yh + 0.18}]
     tapstrip n [expr {$xl - 0.18}] [expr {$xr + 0.18}] $yl
     tapstrip n [expr {$xl - 0.18}] [expr {$xr + 0.18}] $yh
-    # tie the ring to the VRECT rail where its sides cross it
+
+    # Tie the ring sides to the VRECT rail
     foreach xx [list $xl $xr] {
         via via1 $xx [expr {$yVRECT - 0.15}]
         rect metal2 [expr {$xx - 0.13}] [expr {$yVRECT - 0.3}] [expr {$xx + 0.13}] [expr {$yVRECT + 0.4}]
@@ -285,25 +437,45 @@ proc pair_ring {placed yVRECT} {
     }
 }
 
-# ------------------------------------------------------------------ straps
+# Strap a terminal to its track
+# A terminal is a list of net, x, y, kind and xs, the x of its vertical strap. The kind
+# tells what is at (x, y): Metal2 (m2), Metal2 on a small Metal1 (m2p), a gate (g),
+# Metal1 (v1, v1p) or Metal4 (m4). Row P reaches its Metal3 track in Metal2 and via2.
+# Row N rises in Metal2 to a via2/via3 stack at yS0, then in Metal4 to via3 on the track.
 proc strap {row net x y kind xs yt} {
     global yS0
+
+    # Add the Metal1 pads and via1
     set vpad [expr {$kind in {g v1 v1p}}]
-    if {$kind eq "v1p"} {
+    if {$kind in {v1 v1p}} {
         rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     }
+    if {$kind eq "m2p"} {
+        # Grow the pad away from the gate contact
+        if {$row eq "P"} { set a -0.1; set b 0.3 } else { set a -0.3; set b 0.1 }
+        rect metal1 [expr {$x - 0.15}] [expr {$y + $a}] [expr {$x + 0.15}] [expr {$y + $b}]
+    }
+    if {$kind eq "g"} {
+        rect metal1 [expr {$x - 0.15}] [expr {$y - 0.18}] [expr {$x + 0.15}] [expr {$y + 0.18}]
+    }
     if {$vpad} { via via1 $x $y }
+
+    # Jog in Metal2 to the strap
     set jog [expr {abs($xs - $x) > 0.001}]
     if {$jog} {
         rect metal2 [expr {min($x, $xs) - 0.15}] [expr {$y - 0.15}] \
                     [expr {max($x, $xs) + 0.15}] [expr {$y + 0.15}]
     }
+
+    # Run row P down to its track
     set ext [expr {($vpad || $jog) ? 0.145 : 0.0}]
     if {$row eq "P"} {
         rect metal2 [expr {$xs - 0.1}] [expr {$yt - 0.145}] [expr {$xs + 0.1}] [expr {$y + $ext}]
         via via2 $xs $yt
         return
     }
+
+    # Run row N up through the via stack
     if {$kind eq "m4"} {
         rect metal4 [expr {$xs - 0.1}] [expr {$y - 0.145}] [expr {$xs + 0.1}] [expr {$yt + 0.145}]
     } else {
@@ -314,4 +486,48 @@ proc strap {row net x y kind xs yt} {
         rect metal4 [expr {$xs - 0.1}] [expr {$yS0 + 0.455}] [expr {$xs + 0.1}] [expr {$yt + 0.145}]
     }
     via via3 $xs $yt
+}
+
+# Pack a GDS record
+proc gds_rec {type {data ""}} {
+    return [binary format SS [expr {[string length $data] + 4}] $type]$data
+}
+
+# Encode a GDS eight-byte real
+proc gds_real8 {v} {
+    if {$v == 0} { return [binary format W 0] }
+    set e 64
+    set m [expr {double($v)}]
+    while {$m >= 1.0} { set m [expr {$m / 16.0}]; incr e }
+    while {$m < 0.0625} { set m [expr {$m * 16.0}]; incr e -1 }
+    set mant [expr {wide($m * (2**56))}]
+    return [binary format W [expr {($e << 56) | $mant}]]
+}
+
+# Pad a GDS string to even length
+proc gds_str {s} {
+    if {[string length $s] % 2} { append s \0 }
+    return $s
+}
+
+# Write the EXTBlock shapes as a GDS cell
+# Magic writes no EXTBlock (111/0) for rppd, so the shapes go into a small GDS cell of
+# their own. Read back read-only, the cell is streamed out unchanged.
+proc write_extblock {path cell rects} {
+    set date [binary format S12 {2025 1 1 0 0 0 2025 1 1 0 0 0}]
+    set d [gds_rec 0x0002 [binary format S 600]]
+    append d [gds_rec 0x0102 $date] [gds_rec 0x0206 [gds_str EXTB]]
+    append d [gds_rec 0x0305 [gds_real8 0.001][gds_real8 1e-9]]
+    append d [gds_rec 0x0502 $date] [gds_rec 0x0606 [gds_str $cell]]
+    foreach r $rects {
+        lassign [lmap v $r {expr {round($v * 1000)}}] a b c e
+        append d [gds_rec 0x0800] [gds_rec 0x0D02 [binary format S 111]] \
+            [gds_rec 0x0E02 [binary format S 0]] \
+            [gds_rec 0x1003 [binary format I10 [list $a $b $c $b $c $e $a $e $a $b]]] \
+            [gds_rec 0x1100]
+    }
+    append d [gds_rec 0x0700] [gds_rec 0x0400]
+    set ch [open $path wb]
+    puts -nonewline $ch $d
+    close $ch
 }

@@ -40,9 +40,10 @@ Every ngspice run has its own folder, `build/runs/NAME`, which holds the deck, a
 |---|---|
 | `make` | `make deps`, then `make netlist` and `make layout` |
 | `make deps` | installs missing Debian packages and checks the EDA tools and the kit |
-| `make netlist` | writes `build/netlist/diode_comparator.spice` from the sizing |
+| `make netlist` | rebuilds the schematic and symbol from the sizing in `build/xschem/` and netlists them with xschem into `build/netlist/diode_comparator.spice` |
 | `make schematic` | writes the xschem schematic and symbol (run by the sizing step) |
-| `make layout` | runs the Magic layout script and writes `build/gds/diode_comparator.gds` |
+| `make layout` | runs the Magic layout script and writes `build/gds/diode_comparator.gds` and `build/lef/diode_comparator.lef` |
+| `make views` | copies the rebuilt schematic, symbol and LEF over the committed ones, after a change of sizing or layout |
 | `make test` | `tclsh tests/run.tcl` |
 | `make signoff` | `signoff run signoff/diode_comparator.toml` |
 | `make clean` | removes `build/` |
@@ -74,4 +75,4 @@ The last line of the run is the verdict. Only `SIGNOFF PASS` means the block is 
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages that are missing, creates the xschem folder in `HOME` (which may be empty), and runs `make deps`, `make netlist`, `make layout` and `make test`. It then runs `signoff run signoff/diode_comparator.toml` whole, prints `signoff/pending` and the wall time of each step, and fails when any step or signoff exits non-zero. Signoff is stopped after 45 minutes to keep the whole run inside one hour on a two-core machine.
+`.ci/run` installs the Debian packages that are missing, creates the xschem folder in `HOME` (which may be empty), and runs `make deps`, `make netlist`, `make layout` and `make test`. It then runs `signoff run signoff/diode_comparator.toml` whole, prints `signoff/pending` and the wall time of each step, and fails when any step or signoff exits non-zero.
