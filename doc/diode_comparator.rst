@@ -55,10 +55,12 @@ the emitter-base voltage of the diode-connected pnpMPA QCTAT across the rppd
 resistor RCTAT, so MR carries V_EB/R_CTAT. CC and RC form the Miller
 compensation around MR.
 
-* R_CTAT is 175 segments of 0.5 um x 20 um rppd in series. One segment
-  simulates at 10.30 kOhm, so R_CTAT = 1.80 MOhm.
+* R_CTAT is 59 segments of 0.5 um x 60 um rppd in series. One segment
+  simulates at 30.6 kOhm, so R_CTAT = 1.81 MOhm. Long segments keep the number
+  of inner nodes low. With 175 short segments the bar-to-bar coupling of the
+  extracted netlist slowed every ngspice run about tenfold.
 * QCTAT is biased at 0.2 uA by MQ (half of MR) and drops V_EB = 0.695 V at
-  27 C, so I_CTAT = 0.695 V / 1.80 MOhm = 0.386 uA.
+  27 C, so I_CTAT = 0.695 V / 1.81 MOhm = 0.385 uA.
 * RC is four segments of 0.5 um x 50 um (102 kOhm), close to 1/g_m of MR at
   0.39 uA in moderate inversion (about 95 kOhm). CC is a 15 um x 15 um MIM
   capacitor of 0.34 pF.
@@ -68,8 +70,11 @@ compensation around MR.
 The loop has a second stable state with no current. The start-up branch
 leaves it: the long PMOS diode MSU1 pulls SU high while MSU2 carries no current,
 and MSU3 (in series with MSU4, gated by EN) then pulls PG low. Once the bias
-line is up, MSU2 holds SU near 0.4 V and MSU3 is off. MSU1 is 0.45 um x 40 um
-so that it passes less than 0.1 uA in that state.
+line is up, MSU2 holds SU near 0.4 V and MSU3 is off. The hv devices are
+limited to lengths below 10 um, so MSU1 (0.45 um x 9.5 um) still passes
+0.41 uA in that state, and MSU2 must be wide enough (4 um) to hold SU low
+against it. This start-up current is the largest single branch of the
+reference and the first thing to cut in the next revision.
 
 Comparator core
 ---------------
@@ -85,19 +90,24 @@ Both pair devices sit in one n-well at VRECT. A source step then acts on the
 channel through the bulk-referenced potential, so in weak inversion the rising
 trip is U_T ln 2 = 17.9 mV at 27 C whatever the size. A trip of 25 mV needs
 moderate inversion. A W/L = 40/1 pair at 2 uA (50 nA for each square) gave
-26.0 mV. The pair here is W/L = 9/2 at i_P2 = 0.3 uA, which is 67 nA for each
-square, so the trip is expected a little above 25 mV.
+26.0 mV. The pair here is W/L = 16/2 at i_P2 = 0.31 uA, which is 38 nA for
+each square, so the trip is expected a little below 25 mV. The larger pair
+(64 um2 for each device) holds the pair's part of the trip spread near 1.4 mV
+(one sigma).
 
 Once GATE is asserted, N2 turns on MH, and MHY takes i_HYST out of MN2's input.
 MN1 then sinks 2 (i_P2 - i_HYST) and the comparator releases at
 
   v_SW - V_RECT = V_SG1(2 i_P2 - 2 i_HYST) - V_SG2(i_P2)
 
-MHY is 0.82/1.5 of MB, so i_HYST = 0.55 i_P2 and MN1 sinks 0.91 i_P2 after
-the trip. In weak inversion that gives a falling trip of U_T ln 0.91 = -2.5 mV,
-and moderate inversion scales it by about the same factor as the rising trip.
-The simulated falling trip is lower, near -6 mV, because MHY and MH sit on
-MN2's input with MH's small drop in series.
+MHY is 1.8/3 of MB, so i_HYST = 0.6 i_P2 and MN1 sinks 0.8 i_P2 after the
+trip (0.24 uA simulated at tt). In weak inversion that gives a falling trip of
+U_T ln 0.8 = -5.8 mV. The simulated falling trip is near -8.4 mV at tt.
+
+The falling trip is set near -8 mV rather than -5 mV because mismatch spreads
+it by about 2.3 mV (one sigma) at every corner, more than the rising trip,
+since the hysteresis current is the difference of two mirrored currents. At
+-8 mV the mean + 3 sigma of the falling trip stays below VRECT.
 
 Mirror devices are long (L = 8 um) and biased in moderate to strong inversion
 to keep their current mismatch low. The pair is drawn as a common centroid.
@@ -124,13 +134,12 @@ R_CTAT                          MR           0.39 uA
 pnpMPA                          MQ           0.20 uA
 Bias line                       MPN, MNB     0.20 uA
 Amplifier tail                  MTAIL        0.09 uA
-Start-up                        MSU1, MSU2   0.09 uA
-MP2                             MB           0.32 uA
+Start-up                        MSU1, MSU2   0.41 uA
+MP2                             MB           0.31 uA
 MN2                             MPB          0.29 uA
-MN1 (COMP high only)            MN1          0.59 uA
+MN1 (COMP high only)            MN1          0.24 uA
 ==============================  ===========  ==========================
 
-With COMP low the block draws about 1.6 uA from these branches and 0.3 uA in
-the amplifier's second branch and leakage. The bias currents rise by about a
-third at ff, -40 C with best-case rppd, which stays well under the 5 uA that
-the sizing holds at its worst corner.
+With COMP low these branches add up to 1.9 uA. The bias currents rise by
+about a third at ff, -40 C with best-case rppd, which stays well under the
+5 uA that the sizing holds at its worst corner.

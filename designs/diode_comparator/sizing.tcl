@@ -16,7 +16,7 @@ device MR w 4u l 8u ng 1
 device MQ w 2u l 8u ng 1
 device MPN w 2u l 8u ng 1
 device MNB w 2u l 8u ng 1
-device RCTAT w 0.5u l 20u n 175
+device RCTAT w 0.5u l 60u n 59
 device QCTAT a 2p p 6u
 device MIN1 w 4u l 2u ng 1
 device MIN2 w 4u l 2u ng 1

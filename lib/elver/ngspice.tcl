@@ -98,3 +98,30 @@ proc elver::ngspice::values {output {names {}} {folder ""}} {
     }
     return $result
 }
+
+# Assemble a bench deck in the order of a signoff run deck and return its text
+#
+# A non-empty seed picks the mismatch model sections. The cell netlist is
+# included by its absolute path and is not checked here, so a missing
+# file fails in ngspice.
+proc elver::ngspice::bench_deck {bench cell {corner tt} {temp 27} {seed ""}} {
+    set channel [open $bench r]
+    set lines [split [string trimright [read $channel]] \n]
+    close $channel
+
+    # Drop the bench title and its .end line
+    set body [lrange $lines 1 end]
+    if {[string tolower [string trim [lindex $body end]]] eq ".end"} {
+        set body [lrange $body 0 end-1]
+    }
+
+    set options [expr {$seed eq "" ? {} : {-mismatch}}]
+    set deck [list "* [file rootname [file tail $bench]] at $corner, 1.8 V, $temp C"]
+    lappend deck {*}[elver::kit::includes $corner {*}$options]
+    if {$seed ne ""} {
+        lappend deck ".option seed=$seed"
+    }
+    lappend deck ".temp $temp" ".param vdd=1.8" ".include [file normalize $cell]"
+    lappend deck {*}$body .end
+    return "[join $deck \n]\n"
+}

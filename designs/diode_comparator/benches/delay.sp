@@ -1,13 +1,13 @@
 * diode comparator turn-on delay bench
 Vrect vrect 0 {vdd}
 Ven en 0 {vdd}
-Vdelta vsw vrect pwl(0 -0.3 100n -0.3 106n 0.3 400n 0.3)
+Vdelta vsw vrect pwl(0 -0.3 10n -0.3 16n 0.3 100n 0.3)
 Xdut vrect vsw en gate 0 diode_comparator
 Xswitch vsw gate vrect vrect sg13_hv_pmos w=815u l=0.45u ng=80
 
 .control
 set num_threads=1
-tran 20p 250n
+tran 50p 80n
 let delta = v(vsw) - v(vrect)
 let half = v(vrect)[0] / 2
 meas tran crossing when delta=0 rise=1

@@ -22,8 +22,8 @@ proc via {type x y {s 0.2}} {
 }
 
 # Add an item to the placement
-# An item is a dict with the keys name, row, x1, x2, y1, y2, insts, terms and kind, and
-# optionally extra, a command that draws more shapes once the item is in its row.
+# An item is a dict with the keys name, strip, row, x1, x2, y1, y2, insts, terms and kind,
+# and optionally extra, a command that draws more shapes once the item is in its row.
 proc additem {it} { lappend ::items $it }
 
 # Generate a kit device with its lower left at (x, y)
@@ -32,6 +32,7 @@ proc gen {cell inst x y params} {
     box [f $x]um [f $y]um [f $x]um [f $y]um
     magic::gencell sg13g2::$cell $inst {*}$params
     set def [instance list celldef $inst]
+    if {$def eq ""} { error "gen: Magic placed no $inst at ($x, $y)" }
 
     # Move the bounding box onto (x, y)
     select clear
@@ -109,54 +110,6 @@ proc mos {row inst model wf l strips gates x {y 0}} {
     }
     return [dict create name $inst row $row x1 $x x2 [expr {$x + $w}] y1 $y \
         y2 [expr {$y + $h}] insts [list $inst] terms $terms kind mos]
-}
-
-# Build a chain of n standing rppd bars
-# Metal1 links join the bars in series at alternating heads. End a is at the channel
-# head of bar 0 and end b at the free head of the last bar.
-proc rchain {row inst w l n a b x} {
-    # Copy one kit bar at the kit pitch (w + 0.48)
-    lassign [gen rppd ${inst}_1 $x 0 [list w $w l $l m 1 nx 1 guard 0 vias 0 bar 0 \
-        doports 0 snake 0]] def ox oy W H
-    set dx [g [expr {$w + 0.48}]]
-    set insts [list ${inst}_1]
-    for {set k 1} {$k < $n} {incr k} {
-        set xk [expr {$x + $k * $dx}]
-        putcell $def ${inst}_[expr {$k + 1}] $xk 0
-        lappend insts ${inst}_[expr {$k + 1}]
-    }
-
-    # Find the heads near and far from the channel
-    set x0 $ox
-    set yh [expr {$l / 2.0 + 0.28}]
-    set sn [expr {$row eq "P" ? -1.0 : 1.0}]
-    set ynear [g [expr {$oy + $sn * $yh}]]
-    set yfar [g [expr {$oy - $sn * $yh}]]
-
-    # Link the bars at alternating heads
-    set links {}
-    for {set k 0} {$k < $n - 1} {incr k} {
-        set y [expr {$k % 2 == 0 ? $yfar : $ynear}]
-        lappend links [list [expr {$x0 + $k * $dx}] [expr {$x0 + ($k + 1) * $dx}] $y]
-    }
-
-    # Bring out both ends, jogging b out of a far head
-    set xl [g [expr {$x0 + ($n - 1) * $dx}]]
-    set terms [list [list $a [g $x0] $ynear v1 [g $x0]]]
-    set x2 [expr {$x + ($n - 1) * $dx + $W}]
-    if {$n % 2 == 0} {
-        lappend terms [list $b $xl $ynear v1 $xl]
-    } else {
-        set xj [g [expr {$xl + $w / 2.0 + 0.55}]]
-        lappend terms [list $b $xl $yfar v1 $xj]
-        set x2 [expr {max($x2, $xj + 0.3)}]
-    }
-
-    # Record the EXTBlock (111/0) box, poly grown by 0.18, which Magic does not write
-    set ext [list [expr {$x0 - $w / 2.0 - 0.18}] [expr {$oy - $l / 2.0 - 0.61}] \
-                  [expr {$xl + $w / 2.0 + 0.18}] [expr {$oy + $l / 2.0 + 0.61}]]
-    return [dict create name $inst row $row x1 $x x2 $x2 y1 0 y2 $H insts $insts \
-        terms $terms kind res links $links ext $ext extra rchain_links]
 }
 
 # Copy a cell to (x, y), turned a quarter if asked
@@ -249,13 +202,119 @@ proc rchain_links {it yTapN} {
     }
 }
 
+# Generate one rppd bar cell and remove the instance
+# Returns the cell, the bar centre from its lower left corner and the cell size.
+proc rbar {inst w l} {
+    lassign [gen rppd ${inst}_tmp 0 0 [list w $w l $l m 1 nx 1 guard 0 vias 0 bar 0 \
+        doports 0 snake 0]] def ox oy W H
+    select clear
+    select cell ${inst}_tmp
+    delete
+    select clear
+    return [list $def $ox $oy $W $H]
+}
+
+# Share n bars among t tiers
+# Every tier but the last has the same count, which is odd when the tier has tiers on both
+# sides, so the link to the next tier always leaves from a top head.
+proc tier_counts {n t} {
+    set m [expr {($n + $t - 1) / $t}]
+    if {$t > 2 && $m % 2 == 0} { incr m }
+    set last [expr {$n - ($t - 1) * $m}]
+    if {$last < 1} { return {} }
+    return [concat [lrepeat [expr {$t - 1}] $m] $last]
+}
+
+# Build a chain of standing rppd bars in tiers
+# The tiers run left to right and right to left in turn, so every bar stands between its
+# neighbours in the chain. Tiers are spaced by halo to keep bars of one tier from coupling
+# to the other. End a leaves bar 0 at the left of the bottom tier and end b the last bar.
+# Each end is a Metal1 stub 0.75 out from its head, and the ends are returned as a list of
+# net, x and y.
+proc rcolumn {bar inst w l a b x counts halo} {
+    lassign $bar def ox oy
+    set H [lindex $bar 4]
+    set dx [g [expr {$w + 0.48}]]
+    set yh [expr {$l / 2.0 + 0.28}]
+    set pitch [g [expr {$H + $halo}]]
+
+    # Place the bars tier by tier
+    set bars {}
+    set pos 0
+    set dir 1
+    set k 0
+    set tier 0
+    foreach m $counts {
+        set y0 [expr {$tier * $pitch}]
+        for {set j 0} {$j < $m} {incr j} {
+            incr k
+            set xk [expr {$x + $pos * $dx}]
+            putcell $def ${inst}_$k $xk $y0
+            lappend bars [list $tier [g [expr {$xk + $ox}]] [g [expr {$y0 + $oy - $yh}]] \
+                [g [expr {$y0 + $oy + $yh}]] [g [expr {$y0 + $oy}]]]
+            if {$j < $m - 1} { incr pos $dir }
+        }
+        set dir [expr {-$dir}]
+        incr tier
+    }
+
+    # Choose the entry head of bar 0 so every tier is exited at its top head
+    set head [expr {[lindex $counts 0] % 2 ? 0 : 1}]
+    set entry [list $head]
+    for {set k 0} {$k < [llength $bars] - 1} {incr k} {
+        lassign [lindex $bars $k] tier xk yb yt
+        lassign [lindex $bars $k+1] tier2 xn yb2 yt2
+        if {$tier == $tier2} {
+            # Link at the exit head
+            set y [expr {$head ? $yb : $yt}]
+            rect metal1 [expr {min($xk, $xn) - 0.23}] [expr {$y - 0.145}] \
+                        [expr {max($xk, $xn) + 0.23}] [expr {$y + 0.145}]
+            set head [expr {1 - $head}]
+        } else {
+            # Climb to the next tier
+            rect metal1 [expr {$xk - 0.145}] [expr {$yt - 0.23}] [expr {$xk + 0.145}] [expr {$yb2 + 0.23}]
+            set head 0
+        }
+        lappend entry $head
+    }
+
+    # Bring both ends 0.75 out of their heads
+    set ends {}
+    foreach net [list $a $b] k [list 0 end] exit {0 1} {
+        lassign [lindex $bars $k] tier xk yb yt
+        set h [expr {$exit ? 1 - [lindex $entry $k] : [lindex $entry $k]}]
+        set yhd [expr {$h ? $yt : $yb}]
+        set yo [g [expr {$h ? $yt + 0.75 : $yb - 0.75}]]
+        rect metal1 [expr {$xk - 0.145}] [expr {min($yhd, $yo) - 0.145}] \
+                    [expr {$xk + 0.145}] [expr {max($yhd, $yo) + 0.145}]
+        lappend ends [list $net $xk $yo]
+    }
+
+    # Queue one EXTBlock box for each tier
+    for {set i 0} {$i < [llength $counts]} {incr i} {
+        set xs {}
+        foreach bb $bars {
+            if {[lindex $bb 0] == $i} { lappend xs [lindex $bb 1]; set yc [lindex $bb 4] }
+        }
+        lappend ::extblock [list [expr {[tcl::mathfunc::min {*}$xs] - $w / 2.0 - 0.18}] \
+            [expr {$yc - $l / 2.0 - 0.61}] [expr {[tcl::mathfunc::max {*}$xs] + $w / 2.0 + 0.18}] \
+            [expr {$yc + $l / 2.0 + 0.61}]]
+    }
+    return $ends
+}
+
 # Generate a pnpMPA from its area and perimeter
 proc pnp {row inst a p x} {
     # Solve the emitter sides from a and p
     set a [expr {$a * 1e12}]
     set p [expr {$p * 1e6}]
     set s [expr {$p / 2.0}]
-    set w [expr {($s + sqrt(max(0.0, $s * $s - 4.0 * $a))) / 2.0}]
+    set disc [expr {$s * $s - 4.0 * $a}]
+    if {$disc < 0.0} {
+        error [format "%s: perimeter %.4g um is below 4 sqrt(area) for area %.4g um2, so no\
+            rectangle fits" $inst $p $a]
+    }
+    set w [expr {($s + sqrt($disc)) / 2.0}]
     set l [expr {$a / $w}]
     lassign [gen pnpMPA $inst $x 0 [list w [f $w] l [f $l] doports 0]] def ox oy W H
 
@@ -366,7 +425,7 @@ proc mirror_ring {it yTapN} {
 # Build the MP1/MP2 pair in both rows
 # Single fingers run ABBA in row P and BAAB in row N, with a dummy at each row end. One
 # n-well with an n-tap ring holds both rows and the channel between them.
-proc pair_rows {x} {
+proc pair_rows {strip x} {
     global S topo
     lassign [lindex [dict get $topo MP1] 1] dA gA sA bA
     lassign [lindex [dict get $topo MP2] 1] dB gB sB bB
@@ -386,7 +445,6 @@ proc pair_rows {x} {
     set net(D) [list $bA $bA $bA]
 
     # Place each row of fingers
-    set res {}
     foreach row {P N} seq [list $seq1 $seq2] {
         set xf [expr {$x + 1.4}]
         set terms {}
@@ -403,8 +461,8 @@ proc pair_rows {x} {
             incr k
         }
         set x1 [expr {$xf + 1.4}]
-        additem [dict create name pair$row row $row x1 $x x2 $x1 y1 0 y2 [expr {$h + 1.4}] \
-            insts $insts terms $terms kind pair]
+        additem [dict create name pair$row strip $strip row $row x1 $x x2 $x1 y1 0 \
+            y2 [expr {$h + 1.4}] insts $insts terms $terms kind pair]
     }
     return $x1
 }

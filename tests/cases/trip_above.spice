@@ -1,0 +1,6 @@
+* Trip stand-in, rising trip 30.75 mV and falling trip 5.25 mV
+.subckt diode_comparator VRECT VSW EN GATE VSS
+* hold the state on ASSERTED, so a zero first guess starts released
+Bstate ASSERTED VSS v = 0.5 * (1 + tanh((v(VSW, VRECT) - 30.75e-3 + 25.5e-3 * v(ASSERTED, VSS)) / 1e-6))
+Bgate GATE VSS v = v(VRECT, VSS) * (1 - v(ASSERTED, VSS))
+.ends

@@ -1,0 +1,30 @@
+* diode comparator trip reference, full 0.1 mV sweeps
+Vrect vrect 0 {vdd}
+Ven en 0 {vdd}
+Vdelta vsw vrect dc 0
+Xdut vrect vsw en gate 0 diode_comparator
+Xswitch vsw gate vrect vrect sg13_hv_pmos w=815u l=0.45u ng=80
+
+.control
+set num_threads=1
+
+* sweep upward, first step with GATE low is the rising trip
+dc Vdelta -80m 80m 0.1m
+let half = v(vrect)[0] / 2
+let asserted = v(gate) lt half
+let rise_at = (v(vsw) - v(vrect)) * asserted + 0.0801 * (1 - asserted)
+let trip_rise_mv = vecmin(rise_at) * 1000
+print trip_rise_mv
+set rise_mv = "$&trip_rise_mv"
+
+* sweep downward from the asserted state
+dc Vdelta 80m -80m -0.1m
+let half = v(vrect)[0] / 2
+let released = v(gate) gt half
+let fall_at = (v(vsw) - v(vrect)) * released - 0.08 * (1 - released)
+let trip_fall_mv = vecmax(fall_at) * 1000
+let hysteresis_mv = $rise_mv - trip_fall_mv
+print trip_fall_mv
+print hysteresis_mv
+.endc
+.end

@@ -1,0 +1,6 @@
+* Trip stand-in, rising trip 20.05 mV and falling trip -10.05 mV
+.subckt diode_comparator VRECT VSW EN GATE VSS
+* hold the state on ASSERTED, so a zero first guess starts released
+Bstate ASSERTED VSS v = 0.5 * (1 + tanh((v(VSW, VRECT) - 20.05e-3 + 30.1e-3 * v(ASSERTED, VSS)) / 1e-6))
+Bgate GATE VSS v = v(VRECT, VSS) * (1 - v(ASSERTED, VSS))
+.ends
