@@ -116,11 +116,16 @@ at tt, unless a corner is given.
        Halving the ramp rate still moves the falling trip by 1.1 mV. A ramp
        settles only at about 300 us each way, which would put the mismatch
        runs over the CI budget.
-     - The trip testbench is two DC sweeps of VSW, up and then down, in
-       0.1 mV steps (about 0.3 s a run).
-     - The trip testbench in the signoff run. The comparison with one 300 us
-       ramp at tt, within 0.5 mV, is not built yet and stands in
-       ``signoff/pending``.
+     - The trip testbench is two DC sweeps of VSW, up and then down, with
+       0.1 mV resolution. Each direction is swept first in 1 mV steps and
+       then again with 0.1 mV steps over the last 3 mV before the coarse
+       trip. That reads the same trips as a plain 0.1 mV sweep with about
+       580 points instead of 3200, which keeps the 729 trip runs of the
+       mismatch rows inside the CI budget.
+     - The trip testbench in the signoff run. ``bench_trip_schematic_seed1``
+       to ``seed3`` compare it with a plain 0.1 mV sweep at tt (equal to
+       0.0 mV). The comparison with one 300 us ramp at tt, within 0.5 mV,
+       is not built yet and stands in ``signoff/pending``.
    * - DR-5
      - major
      - Mismatch rows were sampled only at tt
@@ -223,10 +228,9 @@ Cases from a second review of the plan
        comparator fires again.
      - The trip testbench prints the falling trip as ``trip_fall_mv``. Rows
        of the project require it to be below 0 mV at each corner, both
-       nominal and at mean + 3σ of the 40 mismatch samples. Note that a
-       sample which never releases prints the lower end of the sweep as its
-       falling trip and passes these rows. The hysteresis row catches that
-       sample, because its printed bound exceeds 80 mV.
+       nominal and at mean + 3σ of the 40 mismatch samples. A sample that
+       never releases has no falling trip, so the testbench prints the
+       sweep's upper end (+80 mV) for it and the rows fail.
      - The trip testbench in the signoff run.
    * - 2
      - The threshold testbench could leave out the NMOS gate drive

@@ -27,14 +27,14 @@ proc expect_within {figures name expected limit} {
 # the first 0.1 mV step past it (a rising trip at 20.05 mV reads 20.1 mV). The
 # top cell releases and the bottom cell asserts within 3 mV of the sweep start,
 # where the bench clamps its fine pass to the sweep end. Where GATE never
-# releases, the falling trip reads the lower end of the sweep and the
+# releases, the falling trip reads the upper end of the sweep and the
 # hysteresis is the rising trip + 80.
 foreach {cell rise fall hysteresis} {
     trip_window          20.1 -10.1  30.2
     trip_above           30.8   5.2  25.6
     trip_top             79.1  78.9   0.2
     trip_bottom         -78.9 -79.1   0.2
-    trip_never_releases  20.1 -80.0 100.1
+    trip_never_releases  20.1 80.0 100.1
 } {
     check bench_$cell {
         set figures [bench_figures $cell [file join $benches trip.sp] \
@@ -97,6 +97,12 @@ foreach {cell delay} {
 }
 
 # Fail on a GATE that never falls and on a missing cell netlist
+# Void the trip run when GATE leaves the supply range
+check_error bench_trip_gate_above {
+    bench_figures trip_gate_above [file join $benches trip.sp] \
+        [file join $cases trip_gate_above.spice] trip_rise_mv
+} "* in run */test_benches_trip_gate_above"
+
 check_error bench_delay_stuck {
     bench_figures delay_stuck [file join $benches delay.sp] \
         [file join $cases delay_stuck.spice] delay_on_ns

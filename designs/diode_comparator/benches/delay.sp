@@ -4,10 +4,12 @@ Ven en 0 {vdd}
 Vdelta vsw vrect pwl(0 -0.3 10n -0.3 16n 0.3 100n 0.3)
 Xdut vrect vsw en gate 0 diode_comparator
 
-* Guide the operating point to the biased state of the CTAT reference.
-* Without it, three mismatch samples of the extracted netlist at fs, -40 C
-* converged to nonphysical points (X at 185 V, GATE at 4 V).
+* Guide every operating point to the biased state of the CTAT reference, and
+* start it with gmin stepping. Without both, a few mismatch samples of the
+* extracted netlist at the cold corners converged to nonphysical points
+* (X near 300 V, GATE near 6 V) in the trip bench.
 .nodeset v(xdut.pg)=0.9 v(xdut.nb)=0.7 v(xdut.x)=0.75 v(xdut.e)=0.75 v(xdut.g)=1.1 v(xdut.su)=0.3
+.option noopiter
 Xswitch vsw gate vrect vrect sg13_hv_pmos w=815u l=0.45u ng=80
 
 .control
