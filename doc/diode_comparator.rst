@@ -143,3 +143,33 @@ MN1 (COMP high only)            MN1          0.24 uA
 With COMP low these branches add up to 1.9 uA. The bias currents rise by
 about a third at ff, -40 C with best-case rppd, which stays well under the
 5 uA that the sizing holds at its worst corner.
+
+Measured after extraction
+-------------------------
+
+The table gives each row's worst figure over the nine corners, from
+``signoff run signoff/diode_comparator.toml`` at commit 90a7f2e on the
+extracted layout (parasitics "rc"). The 3-sigma rows use 40 fixed-seed
+mismatch samples at every corner.
+
+==============================  ==============  ==========  ============
+Row                             Limit           Worst       Corner
+==============================  ==============  ==========  ============
+Supply current, enabled         at most 6 uA    2.81 uA     ff, -40 C
+Supply current, disabled        at most 100 nA  0.29 nA     ff, 85 C
+Turn-on delay                   at most 60 ns   14.9 ns     ss, 85 C
+Rising trip                     5 to 50 mV      19.0 mV     ss, -40 C
+Rising trip, mean - 3 sigma     5 to 50 mV      15.8 mV     ss, -40 C
+Hysteresis                      10 to 40 mV     36.3 mV     ff, 85 C
+Falling trip                    at most 0 mV    -7.7 mV     ss, -40 C
+Falling trip, mean + 3 sigma    at most 0 mV    -0.59 mV    ss, -40 C
+Hysteresis, mean + 3 sigma      10 to 40 mV     40.04 mV    ff, 85 C
+Area (bounding box)             20000 um2       14680 um2
+==============================  ==============  ==========  ============
+
+The hysteresis mean + 3 sigma row is a stretch row and is missed by 0.04 mV
+at ff, 85 C. The margin of the falling trip's mean + 3 sigma is thin at
+the cold corners. Both follow from the rising trip, which climbs from 19 mV
+at -40 C to 26.5 mV at 85 C while the falling trip stays between -7.7 and
+-9.9 mV. A steeper CTAT current would flatten the rising trip and widen
+both margins.
