@@ -37,12 +37,7 @@ proc gen {cell inst x y params} {
     # Move the bounding box onto (x, y)
     select clear
     select cell $inst
-    lassign [select bbox] bx by
-    set mx [g [expr {$x - $bx}]]
-    set my [g [expr {$y - $by}]]
-    if {$mx > 0} { move e [f $mx]um } elseif {$mx < 0} { move w [f [expr {-$mx}]]um }
-    if {$my > 0} { move n [f $my]um } elseif {$my < 0} { move s [f [expr {-$my}]]um }
-    select clear
+    move_selection $x $y
 
     # Cache the cell's own bounding box
     if {![info exists ::ownbb($def)]} {
@@ -112,6 +107,16 @@ proc mos {row inst model wf l strips gates x {y 0}} {
         y2 [expr {$y + $h}] insts [list $inst] terms $terms kind mos]
 }
 
+# Move the selection's lower left corner onto (x, y)
+proc move_selection {x y} {
+    lassign [select bbox] bx by
+    set mx [g [expr {$x - $bx}]]
+    set my [g [expr {$y - $by}]]
+    if {$mx > 0} { move e [f $mx]um } elseif {$mx < 0} { move w [f [expr {-$mx}]]um }
+    if {$my > 0} { move n [f $my]um } elseif {$my < 0} { move s [f [expr {-$my}]]um }
+    select clear
+}
+
 # Copy a cell to (x, y), turned a quarter if asked
 proc putcell {def inst x y {rot 0}} {
     box [f $x]um [f $y]um [f $x]um [f $y]um
@@ -121,12 +126,7 @@ proc putcell {def inst x y {rot 0}} {
     select clear
     select cell $inst
     if {$rot} { clockwise 90 }
-    lassign [select bbox] bx by
-    set mx [g [expr {$x - $bx}]]
-    set my [g [expr {$y - $by}]]
-    if {$mx > 0} { move e [f $mx]um } elseif {$mx < 0} { move w [f [expr {-$mx}]]um }
-    if {$my > 0} { move n [f $my]um } elseif {$my < 0} { move s [f [expr {-$my}]]um }
-    select clear
+    move_selection $x $y
 }
 
 # Build the chain with its bars lying down
