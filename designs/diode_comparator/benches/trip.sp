@@ -22,7 +22,6 @@ Bdelta vsw vrect v = v(step) <= v(knee) ? v(origin) + v(sign) * v(step) * 1m : v
 .control
 set num_threads=1
 
-
 * sweep upward in 1 mV steps, first asserted step bounds the rising trip
 dc Vstep 0 160 1
 let half = v(vrect)[0] / 2
