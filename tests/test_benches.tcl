@@ -96,13 +96,13 @@ foreach {cell delay} {
     }
 }
 
-# Fail on a GATE that never falls and on a missing cell netlist
 # Void the trip run when GATE leaves the supply range
 check_error bench_trip_gate_above {
     bench_figures trip_gate_above [file join $benches trip.sp] \
         [file join $cases trip_gate_above.spice] trip_rise_mv
 } "* in run */test_benches_trip_gate_above"
 
+# Fail on a GATE that never falls and on a missing cell netlist
 check_error bench_delay_stuck {
     bench_figures delay_stuck [file join $benches delay.sp] \
         [file join $cases delay_stuck.spice] delay_on_ns

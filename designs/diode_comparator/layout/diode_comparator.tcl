@@ -119,10 +119,13 @@ if {[catch {
     }
     group 0 N {
         tapcol 0 N VSS
+        lassign [lindex [dict get $topo QCTAT] 1] qC qB qE
+        if {$qB ne $qC} { error "XQCTAT: the layout joins base and collector, but the netlist has $qB and $qC" }
         place 0 N [pnp N XQCTAT [elver::sizing::value $S QCTAT a] \
-            [elver::sizing::value $S QCTAT p] $cur(0,N)]
+            [elver::sizing::value $S QCTAT p] $qE $qC $cur(0,N)]
+        lassign [lindex [dict get $topo CC] 1] cPlus cMinus
         place 0 N [cmim N XCC [um [elver::sizing::value $S CC w]] \
-            [um [elver::sizing::value $S CC l]] PG CR $cur(0,N)]
+            [um [elver::sizing::value $S CC l]] $cPlus $cMinus $cur(0,N)]
         foreach n {MNB MIN1 MIN2 MTAIL MSU2 MSU3 MSU4 MDNB ENN} { plain_mos 0 N $n }
     }
     park 0
@@ -137,7 +140,8 @@ if {[catch {
         set CW [um [elver::sizing::value $S RC w]]
         set CL [um [elver::sizing::value $S RC l]]
         set CN [expr {int([elver::sizing::value $S RC n])}]
-        place 1 N [rchain_h N XRC $CW $CL $CN CR X $cur(1,N)]
+        lassign [lindex [dict get $topo RC] 1] rcA rcB
+        place 1 N [rchain_h N XRC $CW $CL $CN $rcA $rcB $cur(1,N)]
         foreach n {MHY MH MDC} { plain_mos 1 N $n }
     }
     park 1

@@ -304,7 +304,7 @@ proc rcolumn {bar inst w l a b x counts halo} {
 }
 
 # Generate a pnpMPA from its area and perimeter
-proc pnp {row inst a p x} {
+proc pnp {row inst a p emitter ground x} {
     # Solve the emitter sides from a and p
     set a [expr {$a * 1e12}]
     set p [expr {$p * 1e6}]
@@ -318,13 +318,13 @@ proc pnp {row inst a p x} {
     set l [expr {$a / $w}]
     lassign [gen pnpMPA $inst $x 0 [list w [f $w] l [f $l] doports 0]] def ox oy W H
 
-    # Add the emitter and VSS terminals
+    # Add the emitter terminal and the joined base and collector
     set yC [expr {$H - 0.485}]
     set yB [expr {$yC - 1.335}]
     set terms [list \
-        [list E [g $ox] [g $oy] m2 [g $ox]] \
-        [list VSS [g [expr {$ox - $w / 2.0 - 0.25}]] [g $yB] v1p [g [expr {$ox - $w / 2.0 - 0.25}]]] \
-        [list VSS [g [expr {$ox + $w / 2.0 + 1.0}]] [g $yC] v1 [g [expr {$ox + $w / 2.0 + 1.0}]]]]
+        [list $emitter [g $ox] [g $oy] m2 [g $ox]] \
+        [list $ground [g [expr {$ox - $w / 2.0 - 0.25}]] [g $yB] v1p [g [expr {$ox - $w / 2.0 - 0.25}]]] \
+        [list $ground [g [expr {$ox + $w / 2.0 + 1.0}]] [g $yC] v1 [g [expr {$ox + $w / 2.0 + 1.0}]]]]
     return [dict create name $inst row $row x1 $x x2 [expr {$x + $W}] y1 0 y2 $H \
         insts [list $inst] terms $terms kind pnp]
 }
