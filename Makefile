@@ -11,7 +11,7 @@ GDS = build/gds/diode_comparator.gds
 NETLIST = build/netlist/diode_comparator.spice
 
 # Commands that apt installs, with their Debian package
-APT_TOOLS = tclsh:tcl rsync:rsync patch:patch
+APT_TOOLS = tclsh:tcl rsync:rsync patch:patch gnuplot:gnuplot-nox
 
 # EDA tools are taken from the machine only, because signoff runs the
 # builds on PATH and a second copy from apt would differ from them.
@@ -46,7 +46,7 @@ deps:
 	    apt-get update -qq
 	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends "$${packages[@]}"
 	else
-	    echo "deps: tclsh, rsync, patch and tcllib are present"
+	    echo "deps: tclsh, rsync, patch, gnuplot and tcllib are present"
 	fi
 
 	# Check the machine tools and the kit

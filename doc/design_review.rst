@@ -28,12 +28,12 @@ also prints the falling trip as ``trip_fall_mv``.
 The following parts are not built yet. Each of them stands in
 ``signoff/pending`` with its reason:
 
-* the commands ``lut``, ``stage``, ``comp`` and ``sheet``
+* the commands ``stage``, ``comp`` and ``sheet``
 * the receiver, receiver_low, threshold, release and wake testbenches
 * the planted faults
 * the Verilog-A model and the datasheet
-* the tests that compare the trip testbench with a 300 us ramp, check
-  ``stage`` against a hand calculation, and check table interpolation
+* the tests that compare the trip testbench with a 300 us ramp and check
+  ``stage`` against a hand calculation
 
 When one of these parts is built, you move its entry in the tables below from
 "not built yet" to the check that now runs.
@@ -65,10 +65,13 @@ at tt, unless a corner is given.
        on a correct circuit.
      - The tables run V_SB from −0.3 V to 0.6 V, in 10 mV steps within
        ±0.1 V, and interpolate in V_SB.
-     - Not built yet. The interpolation test at V_SB = −25 mV against a
-       direct operating point and ``comp -check`` will measure it. The trip
-       testbench already measures the hand-sized block directly, so no table
-       value enters a signed-off figure.
+     - ``elver-size lut`` writes tables with this V_SB grid. The cases
+       ``lut_direct_*_forward`` of ``tests/test_lut.tcl`` compare the table
+       at V_SB = −25 mV, between grid lines in V_GS and V_DS, with direct
+       operating points of both devices (I_D within 2%, V_GS for a given
+       current within 1 mV). ``comp -check`` is not built yet. The trip
+       testbench measures the hand-sized block directly, so no table value
+       enters a signed-off figure.
    * - DR-2
      - major
      - Ideal gate sources hide the gate-drive loss
@@ -83,10 +86,16 @@ at tt, unless a corner is given.
        average power of that source. ``stage`` uses the gate charge
        Q_G(V_RECT) from the tables (1.77 fF/um at 1.8 V for the hv NMOS)
        instead of C_gg·V².
-     - Not built yet. A test that compares the simulated gate-drive power of
-       one switch at 125 kHz with Q_G·V·f from the tables will measure it
-       once ``lut`` exists. ``stage`` and the receiver testbenches stand in
-       ``signoff/pending``.
+     - The tables hold Q_G(V_GS), integrated from C_gg at V_DS = 0. The
+       kit's PSP model leaves the gate overlap out of its ``cgg`` opvar, so
+       the table adds ``cgsol`` and ``cgdol`` back. The cases
+       ``lut_gate_charge_*`` compare Q_G with the integral of the gate
+       current of a 1 us ramp at tt and 27 °C (within 2%). At L = 0.45 um
+       that ramp gives Q_G/V = 1.99 fF/um for the hv NMOS and 1.73 fF/um for
+       the hv PMOS at 1.8 V, so the NMOS figure above is about 12% low.
+       Not built yet: the test that compares the simulated gate-drive power
+       of one switch at 125 kHz with Q_G·V·f, which comes with ``stage``.
+       ``stage`` and the receiver testbenches stand in ``signoff/pending``.
    * - DR-3
      - major
      - A falling trip above V_RECT releases the switch with forward current

@@ -10,13 +10,18 @@ proc elver::ngspice::run_error {message} {
     return -code error -errorcode {ELVER RUN} $message
 }
 
-# Make an empty run folder build/runs/NAME
-proc elver::ngspice::folder {name} {
+# Return the path of run folder build/runs/NAME
+proc elver::ngspice::folder_path {name} {
     variable runs
     if {![regexp {^[A-Za-z0-9][A-Za-z0-9_.+-]*$} $name]} {
         error "run name '$name' must be one plain word"
     }
-    set folder [file join $runs $name]
+    return [file join $runs $name]
+}
+
+# Make an empty run folder build/runs/NAME
+proc elver::ngspice::folder {name} {
+    set folder [folder_path $name]
     file delete -force $folder
     file mkdir $folder
     return $folder
@@ -24,40 +29,42 @@ proc elver::ngspice::folder {name} {
 
 # Run ngspice -b on a deck inside its run folder
 proc elver::ngspice::run {folder deck} {
+    return [lindex [run_all [list [list $folder $deck]] 1] 0]
+}
+
+# Copy the kit's .spiceinit and pin ngspice to one thread
+proc elver::ngspice::prepare {folder deck} {
     if {[auto_execok ngspice] eq ""} {
         run_error "ngspice is not on PATH (run $folder)"
     }
     if {![file exists [file join $folder $deck]]} {
         run_error "run $folder has no deck '$deck'"
     }
-
-    # Copy the kit's .spiceinit and pin ngspice to one thread
-    set source [elver::kit::path spiceinit]
     set target [file join $folder .spiceinit]
-    file copy -force $source $target
+    file copy -force [elver::kit::path spiceinit] $target
     set channel [open $target a]
     puts $channel "set num_threads=1"
     close $channel
+}
 
-    # Run in the folder with the kit named for .spiceinit
-    set log [file join $folder ngspice.out]
+# Start ngspice in its folder and return the channel of its output
+proc elver::ngspice::start {folder deck} {
+    set command [list env PDK=ihp-sg13g2 PDK_ROOT=[file dirname [elver::kit::root]] \
+        OMP_NUM_THREADS=1 ngspice -b $deck < /dev/null 2>@1]
     set here [pwd]
     cd $folder
-    set status [catch {
-        exec -ignorestderr env PDK=ihp-sg13g2 PDK_ROOT=[file dirname [elver::kit::root]] \
-            OMP_NUM_THREADS=1 ngspice -b $deck < /dev/null > [file tail $log] 2>@1
-    } message options]
-    cd $here
-
-    # Fail on a non-zero exit or an Error line
-    set output ""
-    if {[file exists $log]} {
-        set channel [open $log r]
-        set output [read $channel]
-        close $channel
+    try {
+        set channel [open |$command r]
+    } finally {
+        cd $here
     }
+    fconfigure $channel -blocking 0 -translation binary
+    return $channel
+}
+
+# Fail on a non-zero exit or an Error line
+proc elver::ngspice::judge {folder status message code output} {
     if {$status} {
-        set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
             run_error "ngspice exited with status [lindex $code 2] in run $folder"
         }
@@ -68,7 +75,97 @@ proc elver::ngspice::run {folder deck} {
             run_error "ngspice reported '[string trim $line]' in run $folder"
         }
     }
-    return $output
+}
+
+# Run decks with at most jobs ngspice processes at once
+#
+# Each run is a pair of folder and deck. Their outputs are returned in the
+# order given. A non-empty done command is called with the folder and the
+# output as each run ends, so its results can be read while others run. A
+# failed run, or an error in done, stops the runs still going and raises.
+proc elver::ngspice::run_all {runs jobs {done ""}} {
+    variable state
+    foreach run $runs {
+        prepare {*}$run
+    }
+
+    set state [dict create waiting $runs running {} text {} outputs {} error {}]
+    try {
+        Launch $jobs $done
+        while {[dict size [dict get $state running]] && [dict get $state error] eq ""} {
+            vwait [namespace current]::state
+        }
+    } finally {
+        set failure [dict get $state error]
+        dict for {channel folder} [dict get $state running] {
+            Stop $channel
+        }
+        set outputs [dict get $state outputs]
+        unset state
+    }
+    if {$failure ne ""} {
+        return -options [lindex $failure 1] [lindex $failure 0]
+    }
+    set result {}
+    foreach run $runs {
+        lappend result [dict get $outputs [lindex $run 0]]
+    }
+    return $result
+}
+
+# Start waiting runs up to the number of jobs
+proc elver::ngspice::Launch {jobs done} {
+    variable state
+    while {[dict size [dict get $state running]] < $jobs && [llength [dict get $state waiting]]} {
+        set waiting [lassign [dict get $state waiting] run]
+        dict set state waiting $waiting
+        lassign $run folder deck
+        set channel [start $folder $deck]
+        dict set state running $channel $folder
+        dict set state text $channel {}
+        fileevent $channel readable [list [namespace current]::Collect $channel $jobs $done]
+    }
+}
+
+# Read output as it comes and finish a run at its end
+proc elver::ngspice::Collect {channel jobs done} {
+    variable state
+    set folder [dict get $state running $channel]
+    dict set state text $channel [list {*}[dict get $state text $channel] [read $channel]]
+    if {![eof $channel]} {
+        return
+    }
+
+    # Close in blocking mode to get the exit status
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message options]
+    dict unset state running $channel
+    set output [join [dict get $state text $channel] ""]
+    dict unset state text $channel
+    set log [open [file join $folder ngspice.out] w]
+    fconfigure $log -translation binary
+    puts -nonewline $log $output
+    close $log
+
+    if {[catch {
+        set code [expr {$status ? [dict get $options -errorcode] : {}}]
+        judge $folder $status $message $code $output
+        dict set state outputs $folder $output
+        Launch $jobs $done
+        if {$done ne ""} {
+            uplevel #0 [list {*}$done $folder $output]
+        }
+    } failure failureOptions]} {
+        dict set state error [list $failure $failureOptions]
+    }
+}
+
+# Kill a run that is still going
+proc elver::ngspice::Stop {channel} {
+    foreach process [pid $channel] {
+        catch {exec kill $process}
+    }
+    catch {close $channel}
 }
 
 # Read name = value lines from ngspice output

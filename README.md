@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` first runs `make deps`, which installs the Debian packages that are missing (tcl, tcllib, rsync and patch) with `apt-get` and stops with one line for each EDA tool that is not on PATH. Those tools are never installed from apt, because `signoff` runs the builds on PATH. `make` then writes the block netlist and the layout. `make test` runs the project's tests and ends with the line `N passed, N failed`.
+`make` first runs `make deps`, which installs the Debian packages that are missing (tcl, tcllib, rsync, patch and gnuplot-nox) with `apt-get` and stops with one line for each EDA tool that is not on PATH. Those tools are never installed from apt, because `signoff` runs the builds on PATH. `make` then writes the block netlist and the layout. `make test` runs the project's tests and ends with the line `N passed, N failed`.
 
 ## Commands
 
