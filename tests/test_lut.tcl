@@ -313,9 +313,13 @@ foreach {label script pattern} {
     error   {echo "Error: no such vector"; exit 0}
         "*ngspice reported 'Error: no such vector' in run *build/runs/lut_sg13_hv_nmos_0.45u_tt*"
     silent  {exit 0}
-        "*ngspice wrote no points_0_0.txt in run *build/runs/lut_sg13_hv_nmos_0.45u_tt*"
-    garbled {for f in points sweep; do i=0; while [ $i -lt 9 ]; do printf ' v-sweep x\n nan\n' > ${f}_0_$i.txt; i=$((i+1)); done; done}
-        "*points_0_0.txt names other vectors in run *build/runs/lut_sg13_hv_nmos_0.45u_tt*"
+        "*ngspice wrote no block_0_0.txt in run *build/runs/lut_sg13_hv_nmos_0.45u_tt*"
+    short   {echo "block tt 27 -0.3" > block_0_0.txt}
+        "*block_0_0.txt holds 1 lines, expected 345 behind 'block tt 27 -0.3', in run *build/runs/lut_sg13_hv_nmos_0.45u_tt*"
+    heading {{ echo "block tt 27 -0.3"; echo "points vgs id gm gds cgg"; yes " 0.0000e+00" | head -n 343; } > block_0_0.txt}
+        "*block_0_0.txt line 2 is 'points vgs id gm gds cgg', expected 'points vgs id gm gds cgg vth', in run *"
+    nan     {{ echo "block tt 27 -0.3"; echo "points vgs id gm gds cgg vth"; yes " nan" | head -n 296; echo "sweep vds ijs ijd"; yes " 0.0000e+00" | head -n 8; echo "charge vgs qg"; yes " 0.0000e+00" | head -n 37; } > block_0_0.txt}
+        "*block_0_0.txt holds 'n' among its numbers in run *build/runs/lut_sg13_hv_nmos_0.45u_tt*"
 } {
     check lut_run_fails_$label {
         set folder [fake_ngspice $label $script]

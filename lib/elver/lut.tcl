@@ -13,9 +13,9 @@ namespace eval elver::lut {
 
     # Columns of each section, behind its axis
     variable sections {
+        points {vgs id gm gds cgg vth}
         sweep  {vds ijs ijd}
         charge {vgs qg}
-        points {vgs id gm gds cgg vth}
     }
 
     # Opvars of the kit's PSP model behind each column
@@ -143,7 +143,12 @@ proc elver::lut::checksums {} {
     return $result
 }
 
-# Vectors of one device instance
+# Opvar vectors of one device instance
+proc elver::lut::Opvars {device index names} {
+    return [lmap name $names {string cat "@n.xm$index.n$device\[$name\]"}]
+}
+
+# Vectors that wrdata writes for the columns of one device instance
 #
 # A column of several opvars is their sum, a vector that the deck makes
 # with let after each sweep.
@@ -154,22 +159,22 @@ proc elver::lut::Vectors {device index columns} {
         if {[llength [dict get $opvars $column]] > 1} {
             lappend result ${column}_$index
         } else {
-            lappend result "@n.xm$index.n$device\[[dict get $opvars $column]\]"
+            lappend result {*}[Opvars $device $index [dict get $opvars $column]]
         }
     }
     return $result
 }
 
-# Saved opvars of one device instance
-proc elver::lut::Opvars {device index columns} {
+# Saved opvars of the columns of every device instance
+proc elver::lut::Saves {device count columns} {
     variable opvars
     set result {}
-    foreach column $columns {
-        foreach name [dict get $opvars $column] {
-            lappend result "@n.xm$index.n$device\[$name\]"
+    for {set index 0} {$index < $count} {incr index} {
+        foreach column $columns {
+            lappend result {*}[Opvars $device $index [dict get $opvars $column]]
         }
     }
-    return $result
+    return "save [join $result]"
 }
 
 # Make the summed columns of one device instance
@@ -179,8 +184,7 @@ proc elver::lut::Sums {device index columns} {
     foreach column $columns {
         set names [dict get $opvars $column]
         if {[llength $names] > 1} {
-            set terms [lmap name $names {string cat "@n.xm$index.n$device\[$name\]"}]
-            lappend result "let ${column}_$index = [join $terms { + }]"
+            lappend result "let ${column}_$index = [join [Opvars $device $index $names] { + }]"
         }
     }
     return $result
@@ -191,14 +195,17 @@ proc elver::lut::Sums {device index columns} {
 # One instance for each V_SB value shares the gate and drain sources, so a
 # single DC sweep fills every V_SB block of a temperature. The PMOS sources
 # are turned round, so the table holds V_SG, V_SD and V_BS as positive
-# numbers in the same columns as the NMOS.
+# numbers in the same columns as the NMOS. Each block goes to a file of its
+# own, block_T_V.txt, section by section as the sweeps end.
 proc elver::lut::deck {device length corner temps grid} {
     variable width
     variable fingers
     variable sections
+    variable opvars
     set polarity [dict get [elver::kit::device $device] polarity]
     set axes [axes $grid]
     set vsbs [dict get $axes vsb]
+    set count [llength $vsbs]
 
     set lines [list "* lut $device L=[length_name $length] at $corner"]
     lappend lines {*}[elver::kit::includes $corner]
@@ -220,38 +227,55 @@ proc elver::lut::deck {device length corner temps grid} {
         incr index
     }
 
-    # Sweep V_GS inside V_DS at each temperature, then V_DS alone at V_GS = 0
-    #
-    # The save list is set anew for each kind of sweep, because every saved
-    # opvar costs time at each point.
+    # Write rows of the numbers only, with five significant digits
+    lappend lines .control "set wr_singlescale" "set appendwrite" "set numdgt=4"
     set points [lrange [dict get $sections points] 1 end]
     set sweep [lrange [dict get $sections sweep] 1 end]
-    set count [llength $vsbs]
-    set pointSaves {}
-    set sweepSaves {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend pointSaves {*}[Opvars $device $index $points]
-        lappend sweepSaves {*}[Opvars $device $index $sweep]
-    }
-    lappend lines .control "set wr_singlescale" "set wr_vecnames" "set appendwrite" "set numdgt=4"
     set vgs [dict get $grid vgs]
     set tempIndex 0
     foreach temp $temps {
         lappend lines "echo lut: $corner at $temp C" "option temp=$temp"
-        lappend lines "delete all" "save [join $pointSaves]" "alter Vg dc=0" "alter Vd dc=0"
+        set files {}
+        for {set index 0} {$index < $count} {incr index} {
+            lappend files block_${tempIndex}_$index.txt
+        }
+
+        # Sweep V_GS inside each V_DS sweep
+        #
+        # The save list is set anew for each kind of sweep, because every
+        # saved opvar costs time at each point.
+        lappend lines "delete all" [Saves $device $count $points] "alter Vg dc=0" "alter Vd dc=0"
+        foreach file $files vsb $vsbs {
+            lappend lines "echo block $corner $temp $vsb > $file" "echo points [join [dict get $sections points]] >> $file"
+        }
         foreach vds [dict get $grid vds] {
             lappend lines "dc Vg [join $vgs] Vd [join $vds]"
             for {set index 0} {$index < $count} {incr index} {
                 lappend lines {*}[Sums $device $index $points]
-                lappend lines "wrdata points_${tempIndex}_$index.txt [join [Vectors $device $index $points]]"
+                lappend lines "wrdata [lindex $files $index] [join [Vectors $device $index $points]]"
             }
         }
-        lappend lines "delete all" "save [join $sweepSaves]" "alter Vg dc=0"
+
+        # Sweep V_DS at V_GS = 0 for the junction currents
+        lappend lines "delete all" [Saves $device $count $sweep] "alter Vg dc=0"
+        foreach file $files {
+            lappend lines "echo sweep [join [dict get $sections sweep]] >> $file"
+        }
         foreach vds [dict get $grid vds] {
             lappend lines "dc Vd [join $vds]"
             for {set index 0} {$index < $count} {incr index} {
-                lappend lines "wrdata sweep_${tempIndex}_$index.txt [join [Vectors $device $index $sweep]]"
+                lappend lines "wrdata [lindex $files $index] [join [Vectors $device $index $sweep]]"
             }
+        }
+
+        # Integrate C_gg over V_GS at V_DS = 0 for the gate charge
+        lappend lines "delete all" [Saves $device $count cgg] "alter Vd dc=0"
+        lappend lines "dc Vg [join $vgs]"
+        for {set index 0} {$index < $count} {incr index} {
+            set file [lindex $files $index]
+            set terms [lmap vector [Opvars $device $index [dict get $opvars cgg]] {string cat "integ($vector)"}]
+            lappend lines "echo charge [join [dict get $sections charge]] >> $file"
+            lappend lines "let qg_$index = [join $terms { + }]" "wrdata $file qg_$index"
         }
         lappend lines "destroy all"
         incr tempIndex
@@ -264,11 +288,10 @@ proc elver::lut::deck {device length corner temps grid} {
 #
 # Every row must hold the given count of numbers, written as "% .4e" as
 # wrdata writes them with numdgt=4, and the first column must step through
-# the axis values in turn. The strict check maps each number to one letter
-# and compares the shape of the whole text, which is far faster in Tcl than
-# a regular expression for each row. The quick check only counts rows and
-# numbers and refuses any character that no number holds.
-proc elver::lut::CheckRows {text columns values {strict 1}} {
+# the axis values in turn. Each number is mapped to one letter and the
+# shape of the whole text is compared, which is far faster in Tcl than a
+# regular expression for each row.
+proc elver::lut::CheckRows {text columns values} {
     if {[regexp {[^-+0-9.e \n]} $text bad]} {
         error "a row holds '$bad', which is no part of a number"
     }
@@ -277,15 +300,11 @@ proc elver::lut::CheckRows {text columns values {strict 1}} {
         set lines {}
     }
     set rows [llength $lines]
-    if {$strict} {
-        set shape [string map {0 d 1 d 2 d 3 d 4 d 5 d 6 d 7 d 8 d 9 d} $text]
-        set shape [string map {d.dddde-ddd N d.dddde+ddd N d.dddde-dd N d.dddde+dd N} $shape]
-        set shape [string map {-N N " " ""} [string trimright $shape \n]]
-        if {$shape ne [join [lrepeat $rows [string repeat N $columns]] \n]} {
-            error "rows of $columns numbers are cut short or garbled"
-        }
-    } elseif {[llength $text] != $rows * $columns} {
-        error "[llength $text] numbers in $rows rows, expected $columns a row"
+    set shape [string map {0 d 1 d 2 d 3 d 4 d 5 d 6 d 7 d 8 d 9 d} $text]
+    set shape [string map {d.dddde-ddd N d.dddde+ddd N d.dddde-dd N d.dddde+dd N} $shape]
+    set shape [string map {-N N " " ""} [string trimright $shape \n]]
+    if {$shape ne [join [lrepeat $rows [string repeat N $columns]] \n]} {
+        error "rows of $columns numbers are cut short or garbled"
     }
     set expected [lmap value $values {format "% .4e" $value}]
     set repeats [expr {[llength $values] ? $rows / [llength $values] : 0}]
@@ -296,68 +315,56 @@ proc elver::lut::CheckRows {text columns values {strict 1}} {
     return $rows
 }
 
-# Read one wrdata file and return its rows as text
+# Check the layout of a block and return its text
 #
-# The file holds one part for each V_DS sweep, each behind a line of vector
-# names.
-proc elver::lut::ReadRun {path vectors values rows} {
+# Every section must stand at its place with the row count of the grid.
+# The rows themselves are checked in full only when a lookup reads the
+# block, and here only for characters that no number holds, which is
+# enough to stop a run that printed nan.
+proc elver::lut::BlockText {path corner temp vsb axes} {
+    variable sections
     set folder [file dirname $path]
     if {![file readable $path]} {
         elver::ngspice::run_error "ngspice wrote no [file tail $path] in run $folder"
     }
     set channel [open $path r]
+    fconfigure $channel -translation lf
     set text [read $channel]
     close $channel
 
-    set names [concat [list v-sweep] $vectors]
-    foreach line [regexp -all -inline -line -- {^\s*v-sweep\s.*$} $text] {
-        if {[regexp -all -inline {\S+} $line] ne $names} {
-            elver::ngspice::run_error "[file tail $path] names other vectors in run $folder: [string trim $line]"
+    set rows [dict create \
+        points [expr {[llength [dict get $axes vgs]] * [llength [dict get $axes vds]]}] \
+        sweep [llength [dict get $axes vds]] \
+        charge [llength [dict get $axes vgs]]]
+    set lines [split [string trimright $text \n] \n]
+    set expected [list "block $corner $temp $vsb"]
+    set line 1
+    dict for {section columns} $sections {
+        lappend expected $line "$section [join $columns]"
+        incr line [expr {1 + [dict get $rows $section]}]
+    }
+    if {[lindex $lines 0] ne [lindex $expected 0] || [llength $lines] != $line} {
+        elver::ngspice::run_error "[file tail $path] holds [llength $lines] lines, expected $line behind '[lindex $expected 0]', in run $folder"
+    }
+    set numbers $text
+    foreach {at heading} [lrange $expected 1 end] {
+        if {[lindex $lines $at] ne $heading} {
+            elver::ngspice::run_error "[file tail $path] line [expr {$at + 1}] is '[lindex $lines $at]', expected '$heading', in run $folder"
         }
+        set numbers [string map [list $heading\n ""] $numbers]
     }
-    regsub -all -line -- {^\s*v-sweep\s.*\n} $text {} text
-    if {[catch {CheckRows $text [llength $names] $values 0} count]} {
-        elver::ngspice::run_error "[file tail $path] in run $folder: $count"
-    }
-    if {$count != $rows} {
-        elver::ngspice::run_error "[file tail $path] has $count rows, expected $rows, in run $folder"
+    if {[regexp {[^-+0-9.e \n]} [string map [list [lindex $expected 0]\n ""] $numbers] bad]} {
+        elver::ngspice::run_error "[file tail $path] holds '$bad' among its numbers in run $folder"
     }
     return $text
 }
 
-# Integrate C_gg over V_GS at V_DS = 0 into Q_G rows
-proc elver::lut::ChargeRows {points vgs} {
-    set charge 0.0
-    set rows {}
-    set previous {}
-    set start 0
-    foreach value $vgs {
-        set end [string first \n $points $start]
-        set cgg [lindex [string range $points $start $end] 4]
-        set start [expr {$end + 1}]
-        if {$previous ne ""} {
-            lassign $previous lastVgs lastCgg
-            set charge [expr {$charge + 0.5 * ($cgg + $lastCgg) * ($value - $lastVgs)}]
-        }
-        set previous [list $value $cgg]
-        append rows [format "% .4e  % .4e \n" $value $charge]
-    }
-    return $rows
-}
-
-# Turn the run output of one corner into blocks
+# Gather the blocks of one corner run
 #
 # The blocks go to blocks.txt in the run folder, and the index of each,
 # {corner temp vsb offset size}, is returned.
 proc elver::lut::assemble {folder device corner temps grid} {
-    variable sections
     set axes [axes $grid]
-    set vgs [dict get $axes vgs]
-    set vds [dict get $axes vds]
-    set vsbs [dict get $axes vsb]
-    set points [lrange [dict get $sections points] 1 end]
-    set sweep [lrange [dict get $sections sweep] 1 end]
-
     set output [open [file join $folder blocks.txt] w]
     fconfigure $output -translation lf
     set offset 0
@@ -366,17 +373,8 @@ proc elver::lut::assemble {folder device corner temps grid} {
         set tempIndex 0
         foreach temp $temps {
             set vsbIndex 0
-            foreach vsb $vsbs {
-                set name ${tempIndex}_$vsbIndex
-                set pointRows [ReadRun [file join $folder points_$name.txt] \
-                    [Vectors $device $vsbIndex $points] $vgs [expr {[llength $vgs] * [llength $vds]}]]
-                set sweepRows [ReadRun [file join $folder sweep_$name.txt] \
-                    [Vectors $device $vsbIndex $sweep] $vds [llength $vds]]
-
-                set text "block $corner $temp $vsb\n"
-                append text "sweep [dict get $sections sweep]\n" $sweepRows
-                append text "charge [dict get $sections charge]\n" [ChargeRows $pointRows $vgs]
-                append text "points [dict get $sections points]\n" $pointRows
+            foreach vsb [dict get $axes vsb] {
+                set text [BlockText [file join $folder block_${tempIndex}_$vsbIndex.txt] $corner $temp $vsb $axes]
                 puts -nonewline $output $text
                 set size [string length $text]
                 lappend index [list $corner $temp $vsb $offset $size]
