@@ -123,7 +123,8 @@ foreach {label arguments pattern} {
     twice    {-dev sg13_hv_nmos -l 0.45u,450n}            "*names one length twice*"
     corner   {-dev sg13_hv_nmos -l 0.45u -corners tt,tf}  "*unknown corner 'tf'*"
     temp     {-dev sg13_hv_nmos -l 0.45u -temps 27,hot}   "*garbled number 'hot'*"
-    cold     {-dev sg13_hv_nmos -l 0.45u -temps -60}      "*outside -55 to 150 C*"
+    cold     {-dev sg13_hv_nmos -l 0.45u -temps -55.1}    "*outside -55 to 150 C*"
+    hot      {-dev sg13_hv_nmos -l 0.45u -temps 27,150.1} "*outside -55 to 150 C*"
     grid     {-dev sg13_hv_nmos -l 0.45u -grid fine}      "*unknown grid 'fine'*"
     jobs     {-dev sg13_hv_nmos -l 0.45u -jobs 0}         "*must be a positive integer*"
     option   {-dev sg13_hv_nmos -l 0.45u -vsb 0.1}        "*unknown option '-vsb'*"
@@ -483,8 +484,8 @@ foreach device {sg13_hv_nmos sg13_hv_pmos} {
         write_text [file join $folder charge.sp] "[join $lines \n]\n"
         set values [elver::ngspice::values [elver::ngspice::run $folder charge.sp] {half full} $folder]
         set table [elver::lut::load [file join $fine ${device}_0.45u.lut]]
-        expect_near [elver::lut::gate_charge $table {corner tt temp 27 vgs 0.9 vsb 0}] [dict get $values half] 0.02
-        expect_near [elver::lut::gate_charge $table {corner tt temp 27 vgs 1.8 vsb 0}] [dict get $values full] 0.02
+        deviation qg [elver::lut::gate_charge $table {corner tt temp 27 vgs 0.9 vsb 0}] [dict get $values half] 0.02
+        deviation qg [elver::lut::gate_charge $table {corner tt temp 27 vgs 1.8 vsb 0}] [dict get $values full] 0.02
         puts "     $device: Q_G(1.8 V)/(1.8 V * W) = [format %.3f [expr {[dict get $values full] / 1.8 / 10e-6 * 1e9}]] fF/um by transient"
     }
 }

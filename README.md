@@ -19,12 +19,12 @@ You run the tool as `bin/elver-size COMMAND -option value ...`, and `bin/elver-s
 
 | Command | Example | Output | State |
 |---|---|---|---|
-| `lut` | `elver-size lut -dev sg13_hv_pmos -l 0.45u` | `build/lut/DEVICE_L.lut` | not built yet |
+| `lut` | `elver-size lut -dev sg13_hv_pmos -l 0.45u` | `build/lut/DEVICE_L.lut`, and with `-plot` two PNG plots of each table | built |
 | `stage` | `elver-size stage -f0 125k -q 29 -rs 9.66 -vemf 261m -vrect 1.8` | `designs/receiver/stage.tcl` | not built yet |
 | `comp` | `elver-size comp -vrect 1.8 -iq 5u -trip 25m -hyst 30m` | `designs/diode_comparator/sizing.tcl`, schematics, testbenches | not built yet |
 | `sheet` | `elver-size sheet comp` | `designs/diode_comparator/cace/diode_comparator.yaml` | not built yet |
 
-A command that is not built yet prints one line on stderr, writes nothing and exits with status 2. Until `comp` is built, the comparator is sized by hand in `designs/diode_comparator/sizing.tcl`.
+A command that is not built yet prints one line on stderr, writes nothing and exits with status 2. Until `comp` is built, the comparator is sized by hand in `designs/diode_comparator/sizing.tcl`. The device tables, their options, accuracy and run time are described in `doc/user_guide.rst`.
 
 | Exit status | Meaning |
 |---|---|
