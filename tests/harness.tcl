@@ -61,6 +61,40 @@ proc expect_near {actual expected {tolerance 1e-9}} {
     }
 }
 
+# Read a file as bytes
+proc slurp {path} {
+    set channel [open $path rb]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write an executable shell script NAME into a folder and return the folder
+proc fake_command {folder name body} {
+    file mkdir $folder
+    set path [file join $folder $name]
+    set channel [open $path w]
+    puts $channel "#!/bin/sh\n$body"
+    close $channel
+    file attributes $path -permissions 0755
+    return $folder
+}
+
+# Expect an exit status and one matching stderr line from run_command
+proc expect_failure {result code pattern} {
+    lassign $result exitcode out err
+    if {$exitcode != $code} {
+        error "exit $exitcode, expected $code (stderr '$err')"
+    }
+    set lines [split [string trimright $err \n] \n]
+    if {[llength $lines] != 1} {
+        error "stderr has [llength $lines] lines: '$err'"
+    }
+    if {![string match $pattern [lindex $lines 0]]} {
+        error "stderr '[lindex $lines 0]' does not match '$pattern'"
+    }
+}
+
 # Run a command given as words or as one list
 #
 # Returns {exitcode stdout stderr} and never raises. Standard input is

@@ -8,22 +8,10 @@ set pictures [list [file join $scratch sg13_hv_nmos_0.45u_gmid.png] [file join $
 file delete -force $scratch
 file mkdir $scratch
 
-proc slurp {path} {
-    set channel [open $path rb]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Write a fake gnuplot script into its own folder
 proc fake_gnuplot {folder body} {
     file delete -force $folder
-    file mkdir $folder
-    set path [file join $folder gnuplot]
-    set channel [open $path w]
-    puts $channel "#!/bin/sh\n$body"
-    close $channel
-    file attributes $path -permissions 0755
+    fake_command $folder gnuplot $body
 }
 
 # Run a script with another PATH and restore it
@@ -36,18 +24,6 @@ proc with_path {path script} {
     } finally {
         set ::env(PATH) $saved
         unset -nocomplain ::auto_execs
-    }
-}
-
-# Expect exit status 1 with one matching stderr line
-proc expect_run_failure {result pattern} {
-    lassign $result code stdout stderr
-    if {$code != 1} {
-        error "exit $code, expected 1 (stderr '$stderr')"
-    }
-    set lines [split [string trimright $stderr \n] \n]
-    if {[llength $lines] != 1 || ![string match $pattern [lindex $lines 0]]} {
-        error "stderr '[string trim $stderr]' does not match '$pattern'"
     }
 }
 
@@ -143,8 +119,8 @@ check plot_no_gnuplot {
         file link -symbolic [file join $bare $name] [auto_execok $name]
     }
     set folder [file join $scratch nognuplot]
-    expect_run_failure [run_command env PATH=$bare $tool lut -dev sg13_hv_nmos -l 0.45u -grid coarse -corners tt -o $folder -plot] \
-        "elver-size: gnuplot is not on PATH*"
+    expect_failure [run_command env PATH=$bare $tool lut -dev sg13_hv_nmos -l 0.45u -grid coarse -corners tt -o $folder -plot] \
+        1 "elver-size: gnuplot is not on PATH*"
     expect {![file exists $folder]} "the failed command wrote $folder"
 }
 
@@ -161,8 +137,8 @@ check plot_gnuplot_fails {
     set folder [file join $scratch fails]
     file mkdir $folder
     file copy [lindex $pictures 0] $folder
-    expect_run_failure [run_command env PATH=$fakeBin:$::env(PATH) $tool lut -dev sg13_hv_nmos -l 0.45u -grid coarse -corners tt -o $folder -plot] \
-        "elver-size: gnuplot exited with status 3 in run */build/runs/plot_sg13_hv_nmos_0.45u"
+    expect_failure [run_command env PATH=$fakeBin:$::env(PATH) $tool lut -dev sg13_hv_nmos -l 0.45u -grid coarse -corners tt -o $folder -plot] \
+        1 "elver-size: gnuplot exited with status 3 in run */build/runs/plot_sg13_hv_nmos_0.45u"
     expect_no_pictures $folder
 }
 

@@ -10,15 +10,6 @@ set scratch [file join $::root build tests xschem]
 file delete -force $scratch
 file mkdir $scratch
 
-# Read a file as bytes
-proc slurp {path} {
-    set channel [open $path r]
-    fconfigure $channel -translation binary
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Index a netlist's devices by name, dropping the kit defaults
 proc device_lines {text} {
     set devices [dict create]
@@ -297,26 +288,7 @@ file mkdir $fakeBin
 
 # Write a fake xschem script
 proc fake_xschem {body} {
-    set path [file join $::fakeBin xschem]
-    set channel [open $path w]
-    puts $channel "#!/bin/sh\n$body"
-    close $channel
-    file attributes $path -permissions 0755
-}
-
-# Expect an exit status and one matching stderr line
-proc expect_failure {result code pattern} {
-    lassign $result exitcode out err
-    if {$exitcode != $code} {
-        error "exit $exitcode, expected $code (stderr '$err')"
-    }
-    set lines [split [string trimright $err \n] \n]
-    if {[llength $lines] != 1} {
-        error "stderr has [llength $lines] lines: '$err'"
-    }
-    if {![string match $pattern [lindex $lines 0]]} {
-        error "stderr '[lindex $lines 0]' does not match '$pattern'"
-    }
+    fake_command $::fakeBin xschem $body
 }
 
 set failedNetlist [file join $scratch failed.spice]

@@ -154,13 +154,16 @@ proc elver::cli::main {arguments} {
 }
 
 # Write a file through a temporary name
-# The rename is atomic, so an interrupted run never leaves half a file.
-proc elver::cli::write_file {path text} {
+#
+# The script is called with the open channel appended. The rename is
+# atomic, so an interrupted run never leaves half a file.
+proc elver::cli::write_with {path script} {
     file mkdir [file dirname $path]
     set temporary $path.tmp[pid]
     set channel [open $temporary w]
+    fconfigure $channel -translation lf
     try {
-        puts -nonewline $channel $text
+        uplevel 1 [list {*}$script $channel]
         close $channel
     } on error {message options} {
         catch {close $channel}
@@ -169,4 +172,8 @@ proc elver::cli::write_file {path text} {
     }
     file rename -force $temporary $path
     return $path
+}
+
+proc elver::cli::write_file {path text} {
+    return [write_with $path [list apply {{text channel} {puts -nonewline $channel $text}} $text]]
 }

@@ -418,26 +418,20 @@ proc elver::lut::header {command device length corners temps gridName checksums 
 
 # Write a table from the blocks of its corner runs
 proc elver::lut::write_table {path header folders} {
-    file mkdir [file dirname $path]
-    set temporary $path.tmp[pid]
-    set output [open $temporary w]
-    fconfigure $output -translation lf
-    try {
-        puts -nonewline $output $header
-        foreach folder $folders {
-            set input [open [file join $folder blocks.txt] r]
-            fconfigure $input -translation lf
-            fcopy $input $output
+    return [elver::cli::write_with $path [list elver::lut::WriteBlocks $header $folders]]
+}
+
+proc elver::lut::WriteBlocks {header folders channel} {
+    puts -nonewline $channel $header
+    foreach folder $folders {
+        set input [open [file join $folder blocks.txt] r]
+        fconfigure $input -translation lf
+        try {
+            fcopy $input $channel
+        } finally {
             close $input
         }
-        close $output
-    } on error {message options} {
-        catch {close $output}
-        file delete $temporary
-        return -options $options $message
     }
-    file rename -force $temporary $path
-    return $path
 }
 
 # Run lut

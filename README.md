@@ -64,6 +64,9 @@ Inside a test file, `$::root` is the repository root and every file of `lib/elve
 | `expect EXPRESSION ?TEXT?` | raises an error unless the expression holds |
 | `expect_equal ACTUAL EXPECTED` | raises an error unless both strings are equal |
 | `expect_near ACTUAL EXPECTED ?TOLERANCE?` | raises an error unless the numbers agree within a relative tolerance (default 1e-9) |
+| `expect_failure RESULT CODE PATTERN` | raises an error unless a `run_command` result has exit status CODE and one stderr line matching the glob PATTERN |
+| `slurp PATH` | returns the bytes of a file |
+| `fake_command FOLDER NAME BODY` | writes an executable shell script NAME with BODY into FOLDER and returns FOLDER, to put first on PATH |
 
 A case name must be one word and must be unique across all files. A case that is known to fail stays in its file and is listed in `tests/misses.txt` with the case name, a space and the reason. A listed case that fails prints `miss NAME (listed)` and is not counted as failed. A listed case that passes is counted as passed and reported as `listed miss now passes`, so its line can be removed.
 
