@@ -152,6 +152,21 @@ foreach device {sg13_hv_nmos sg13_hv_pmos} {
     }
 }
 
+# Write one table for each length of one call
+check lut_two_lengths {
+    set folder [file join $scratch lengths]
+    lassign [lut_command -dev sg13_hv_nmos -l 0.45u,2u -grid coarse -corners ss -temps 27 -o $folder] code stdout stderr
+    expect {$code == 0} "lut failed: $stderr"
+    set point {corner ss temp 27 vgs 1.2 vds 0.9 vsb 0}
+    set short [elver::lut::load [file join $folder sg13_hv_nmos_0.45u.lut]]
+    set long [elver::lut::load [file join $folder sg13_hv_nmos_2u.lut]]
+    expect_near [elver::lut::field $short l] 0.45e-6
+    expect_near [elver::lut::field $long l] 2e-6
+    expect {[string match "*-l 2u -corners ss -temps 27 -grid coarse'*" [lindex [split [slurp [file join $folder sg13_hv_nmos_2u.lut]] \n] 0]]}
+    set ratio [expr {[elver::lut::value $short id $point] / [elver::lut::value $long id $point]}]
+    expect {$ratio > 2 && $ratio < 8} "I_D of 0.45 um over I_D of 2 um is $ratio"
+}
+
 # Read the committed table
 set small [file join $cases sg13_hv_nmos_0.45u.lut]
 

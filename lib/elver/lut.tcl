@@ -4,14 +4,14 @@ package require Tcl 8.6
 namespace eval elver::lut {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
-    # Every table is drawn at this width with one finger, and values scale with W
+    # Every table is simulated at this width with one finger, and values scale with W
     variable width 10e-6
     variable fingers 1
 
     variable corners {tt ss ff sf fs}
     variable temps {-40 27 85}
 
-    # Columns of each section, behind its axis
+    # Columns of each section, its axis first
     variable sections {
         points {vgs id gm gds cgg vth}
         sweep  {vds ijs ijd}
@@ -510,11 +510,11 @@ proc elver::lut::main {args} {
     elver::ngspice::run_all $runs [dict get $options jobs] \
         [list elver::lut::Finished $device $temperatures $grid $work]
 
-    # Write one table for each length
-    set command [concat [list elver-size lut -dev $device -l] [join $names ,] \
-        [list -corners [join $chosen ,] -temps [join $temperatures ,] -grid $gridName]]
+    # Write one table for each length, naming the command that rebuilds it
     set written {}
     foreach length $lengths {
+        set command [list elver-size lut -dev $device -l [length_name $length] \
+            -corners [join $chosen ,] -temps [join $temperatures ,] -grid $gridName]
         set folders {}
         set index {}
         set offset 0
