@@ -293,6 +293,16 @@ foreach {label map pattern} {
     } $pattern
 }
 
+# Stretch one block's size over the next block's first line
+check_error lut_garbled_block_extra_line {
+    set text [slurp $small]
+    regexp -line {^block tt -40 -0.3 0 ([0-9]+)$} $text line size
+    set longer "block tt -40 -0.3 0 [expr {$size + [string length "block tt -40 -0.1\n"]}]"
+    set path [file join $scratch extra_line.lut]
+    write_text $path [string map [list $line $longer] $text]
+    elver::lut::value [elver::lut::load $path] id {corner tt temp -40 vgs 1.2 vds 0.3 vsb -0.3}
+} "*block tt -40 C V_SB = -0.3: extra lines after the last section"
+
 check_error lut_garbled_cut_short {
     set path [file join $scratch cut_short.lut]
     set text [slurp $small]

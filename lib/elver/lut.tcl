@@ -315,6 +315,11 @@ proc elver::lut::CheckRows {text columns values} {
     return $rows
 }
 
+# Count the rows of each section for axes of the given lengths
+proc elver::lut::RowCounts {vgsCount vdsCount} {
+    return [dict create points [expr {$vgsCount * $vdsCount}] sweep $vdsCount charge $vgsCount]
+}
+
 # Check the layout of a block and return its text
 #
 # Every section must stand at its place with the row count of the grid.
@@ -332,10 +337,7 @@ proc elver::lut::BlockText {path corner temp vsb axes} {
     set text [read $channel]
     close $channel
 
-    set rows [dict create \
-        points [expr {[llength [dict get $axes vgs]] * [llength [dict get $axes vds]]}] \
-        sweep [llength [dict get $axes vds]] \
-        charge [llength [dict get $axes vgs]]]
+    set rows [RowCounts [llength [dict get $axes vgs]] [llength [dict get $axes vds]]]
     set lines [split [string trimright $text \n] \n]
     set expected [list "block $corner $temp $vsb"]
     set line 1
@@ -714,9 +716,7 @@ proc elver::lut::Block {table corner temp vsb} {
         table_error "$where: the block starts with '[lindex $lines 0]'"
     }
     set header [dict get $tables($table) header]
-    set counts [dict create sweep [llength [dict get $header vds]] \
-        charge [llength [dict get $header vgs]] \
-        points [expr {[llength [dict get $header vgs]] * [llength [dict get $header vds]]}]]
+    set counts [RowCounts [llength [dict get $header vgs]] [llength [dict get $header vds]]]
     set block [dict create]
     set line 1
     dict for {section columns} $sections {
@@ -734,7 +734,7 @@ proc elver::lut::Block {table corner temp vsb} {
         set line [expr {$line + 1 + [dict get $counts $section]}]
     }
     if {$line != [llength $lines]} {
-        table_error "$where: extra lines after the points"
+        table_error "$where: extra lines after the last section"
     }
     dict set tables($table) cache $key $block
     return $block
@@ -817,7 +817,6 @@ proc elver::lut::value {table column point} {
         set position [lsearch -exact [lrange $columns 1 end] $column]
         if {$position >= 0} {
             set section $name
-            set axis [lindex $columns 0]
             incr position
             break
         }
