@@ -4,8 +4,10 @@
 point vrect 1.8
 point trip 25m
 point hyst 30m
-point switch_w 815u
-point switch_l 0.45u
+
+# Enabled supply current at tt, 27 C, from the supply bench of the signoff
+# run at commit 8083218. The stage command takes the bias power from it.
+point iq 2.12u
 
 # Enable inverter
 device ENP w 1u l 0.45u ng 1
