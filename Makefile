@@ -9,6 +9,9 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SCRIPT = designs/diode_comparator/layout/diode_comparator.tcl
 GDS = build/gds/diode_comparator.gds
 NETLIST = build/netlist/diode_comparator.spice
+SWITCHES = build/netlist/stage.spice
+TABLES = build/lut/sg13_hv_nmos_0.45u.lut build/lut/sg13_hv_pmos_0.45u.lut
+STAGE = -f0 125k -q 29 -rs 9.66 -vemf 261m -vrect 1.8
 
 # Commands that apt installs, with their Debian package
 APT_TOOLS = tclsh:tcl rsync:rsync patch:patch gnuplot:gnuplot-nox
@@ -17,10 +20,10 @@ APT_TOOLS = tclsh:tcl rsync:rsync patch:patch gnuplot:gnuplot-nox
 # builds on PATH and a second copy from apt would differ from them.
 MACHINE_TOOLS = ngspice xschem magic netgen klayout signoff
 
-.PHONY: all deps netlist schematic layout views test signoff clean
+.PHONY: all deps netlist schematic layout stage views test signoff clean
 
 all: deps
-	$(MAKE) netlist layout
+	$(MAKE) netlist layout stage
 
 deps:
 	@packages=()
@@ -73,10 +76,21 @@ netlist schematic layout: export PDK = ihp-sg13g2
 
 # Rebuild the schematic from the sizing, then netlist it with xschem
 netlist:
-	rm -f $(NETLIST) build/xschem/diode_comparator.sch build/xschem/diode_comparator.sym
+	rm -f $(NETLIST) $(SWITCHES) build/xschem/diode_comparator.sch build/xschem/diode_comparator.sym
 	$(TCLSH) scripts/netlist.tcl schematic -dir build/xschem
 	$(TCLSH) scripts/netlist.tcl spice -dir build/xschem
+	$(TCLSH) scripts/netlist.tcl stage
 	test -s $(NETLIST) || { echo "netlist: scripts/netlist.tcl wrote no $(NETLIST)"; exit 1; }
+	test -s $(SWITCHES) || { echo "netlist: scripts/netlist.tcl wrote no $(SWITCHES)"; exit 1; }
+
+# Build the device tables that stage reads
+build/lut/%_0.45u.lut:
+	bin/elver-size lut -dev $* -l 0.45u
+
+# Size the power stage into build/ and run its width sweep
+stage: $(TABLES)
+	rm -f build/receiver/stage.tcl
+	bin/elver-size stage $(STAGE) -o build/receiver/stage.tcl -check
 
 # Run by the sizing step only
 schematic:

@@ -58,7 +58,6 @@ check cli_no_command {
 # Stop each unbuilt command without writing
 set before [snapshot]
 foreach {command arguments} {
-    stage {-f0 125k -q 29 -rs 9.66 -vemf 261m -vrect 1.8}
     comp  {-vrect 1.8 -iq 5u -trip 25m -hyst 30m}
     sheet {comp}
 } {

@@ -12,8 +12,8 @@ point pemf 154.8u
 point tde 369.2n
 
 # Optimum widths and losses
-point wn 1980.93u
-point wp 829.184u
+point wn 1981u
+point wp 829.2u
 point pc_n 3.164u
 point pg_n 3.164u
 point pc_p 1.16u

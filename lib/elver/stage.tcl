@@ -220,8 +220,8 @@ proc elver::stage::Show {value unit {digits 4}} {
 }
 
 # Write a width in micrometres
-proc elver::stage::Micrometres {width} {
-    return "[format %.6g [expr {$width * 1e6}]]u"
+proc elver::stage::Micrometres {width {digits 6}} {
+    return "[format %.${digits}g [expr {$width * 1e6}]]u"
 }
 
 # Lay out the report as a table
@@ -276,8 +276,8 @@ proc elver::stage::design_text {command inputs design} {
         "point pemf [{*}$f $pemf]" \
         "point tde [{*}$f $tde]" "" \
         "# Optimum widths and losses" \
-        "point wn [Micrometres $wn]" \
-        "point wp [Micrometres $wp]" \
+        "point wn [Micrometres $wn 4]" \
+        "point wp [Micrometres $wp 4]" \
         "point pc_n [{*}$f $pc_n]" \
         "point pg_n [{*}$f $pg_n]" \
         "point pc_p [{*}$f $pc_p]" \

@@ -10,7 +10,7 @@ Xdut vrect vsw en gate 0 diode_comparator
 * (X near 300 V, GATE near 6 V) in the trip bench.
 .nodeset v(xdut.pg)=0.9 v(xdut.nb)=0.7 v(xdut.x)=0.75 v(xdut.e)=0.75 v(xdut.g)=1.1 v(xdut.su)=0.3
 .option noopiter
-Xswitch vsw gate vrect vrect sg13_hv_pmos w=815u l=0.45u ng=80
+Xswitch vsw gate vrect vrect sg13_hv_pmos w={switch_p_w} l={switch_p_l} ng={switch_p_ng}
 .options abstol=1e-15
 
 .control

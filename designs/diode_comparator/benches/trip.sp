@@ -2,7 +2,7 @@
 Vrect vrect 0 {vdd}
 Ven en 0 {vdd}
 Xdut vrect vsw en gate 0 diode_comparator
-Xswitch vsw gate vrect vrect sg13_hv_pmos w=815u l=0.45u ng=80
+Xswitch vsw gate vrect vrect sg13_hv_pmos w={switch_p_w} l={switch_p_l} ng={switch_p_ng}
 
 * Guide every operating point to the biased state of the CTAT reference, and
 * start it with gmin stepping. Without both, a few mismatch samples of the

@@ -1,0 +1,180 @@
+# Stage command
+
+set tool [file join $::root bin elver-size]
+set tables [file join $::root tests cases lut]
+set work [file join $::root build tests stage]
+file delete -force $work
+file mkdir $work
+set default {-f0 125k -q 29 -rs 9.66 -vemf 261m -vrect 1.8}
+
+# Pick the least loss of a sweep
+#
+# Widths rise by sqrt(2). The loss is a parabola in log W with its vertex
+# between grid points, so the fit must return the vertex exactly.
+set widths {}
+foreach step {0 1 2 3 4 5 6 7 8} {
+    lappend widths [expr {250e-6 * 2 ** ($step / 2.0)}]
+}
+proc parabola {widths vertex} {
+    return [lmap width $widths {expr {3e-6 + 1e-6 * (log($width) - log($vertex)) ** 2}}]
+}
+foreach {name vertex} {inside_left 900e-6 inside_right 1100e-6} {
+    check stage_minimum_$name {
+        set least [elver::stage::minimum $widths [parabola $widths $vertex]]
+        expect {[dict get $least bracketed]}
+        expect_near [dict get $least width] $vertex 1e-9
+        expect_near [dict get $least loss] 3e-6 1e-9
+    }
+}
+
+# Take the lower neighbour on each side in turn
+foreach {name losses index} {
+    lower_left  {9 8 7 5 4 4.5 6 7 8}  4
+    lower_right {9 8 7 6 4 3.5 5 7 8}  5
+    both_orders {9 8 7 6 5.5 4 4.1 7 8} 5
+    reversed    {9 8 7 6 4.1 4 5.5 7 8} 5
+} {
+    check stage_minimum_$name {
+        set least [elver::stage::minimum $widths $losses]
+        expect {[dict get $least bracketed]}
+        expect_equal [dict get $least index] $index
+        set low [lindex $widths [expr {$index - 1}]]
+        set high [lindex $widths [expr {$index + 1}]]
+        expect {[dict get $least width] > $low && [dict get $least width] < $high}
+    }
+}
+
+# Report a least loss at either end as not bracketed
+foreach {name losses index} {
+    lower_end {3 4 5 6 7 8 9 10 11}   0
+    upper_end {11 10 9 8 7 6 5 4 3}   8
+    near_end  {4 3 5 6 7 8 9 10 11}   1
+    near_top  {11 10 9 8 7 6 5 3 4}   7
+} {
+    check stage_minimum_$name {
+        set least [elver::stage::minimum $widths $losses]
+        expect_equal [dict get $least index] $index
+        expect_equal [dict get $least bracketed] [expr {$index in {0 8} ? 0 : 1}]
+    }
+}
+
+# Refuse a garbled sweep
+foreach {name sweep losses pattern} {
+    short      {1 2}        {2 1}         "*at least three points*"
+    uneven     {1 2 3}      {2 1}         "*one loss for each width*"
+    word       {1 2 3}      {2 x 3}       "*not a pair of numbers*"
+    falling    {1 3 2}      {2 1 3}       "*widths must rise*"
+    zero       {0 1 2}      {2 1 3}       "*not positive*"
+} {
+    check_error stage_minimum_$name {elver::stage::minimum $sweep $losses} $pattern
+}
+
+# Write nothing on a refused command line
+proc refused {name arguments pattern} {
+    global tool work tables
+    check stage_refuses_$name {
+        set output [file join $work refused_$name.tcl]
+        lassign [run_command $tool stage {*}$arguments -lut $tables -o $output] code stdout stderr
+        expect_failure [list $code $stdout $stderr] 2 $pattern
+        expect {![file exists $output]} "the refused command wrote $output"
+    }
+}
+foreach option {-f0 -q -rs -vemf -vrect} {
+    set arguments [dict remove $default $option]
+    refused missing$option $arguments "*option $option is required*"
+    foreach value {0 -1} {
+        refused [string map {- minus} "$option$value"] [dict replace $default $option $value] "*option $option*positive*"
+    }
+    refused garbled$option [dict replace $default $option 12x] "*option $option*garbled number*"
+}
+refused no_value [list {*}$default -l] "*option -l needs a value*"
+refused unknown [list {*}$default -width 3] "*unknown option '-width'*"
+refused high_rail [dict replace $default -vrect 2.5] "*at most 1.8 V*"
+refused nokit_corner [list {*}$default -corner nokit] "*unknown corner 'nokit'*"
+refused short [list {*}$default -l 0.3u] "*below its minimum*"
+refused no_table [list {*}$default -l 0.5u] "*no table*elver-size lut -dev sg13_hv_nmos -l 0.5u*"
+
+# Refuse a comparator design point without its current
+check stage_refuses_no_iq {
+    set sizing [file join $work no_iq.tcl]
+    set channel [open $sizing w]
+    puts $channel "point vrect 1.8"
+    close $channel
+    set output [file join $work no_iq_stage.tcl]
+    lassign [run_command $tool stage {*}$default -lut $tables -sizing $sizing -o $output] code stdout stderr
+    expect_failure [list $code $stdout $stderr] 2 "*has no iq, so give -pbias*"
+    expect {![file exists $output]}
+}
+
+# Take a given bias power in place of the design point
+check stage_pbias {
+    set output [file join $work pbias.tcl]
+    lassign [run_command $tool stage {*}$default -lut $tables -sizing [file join $work absent.tcl] -pbias 1u -o $output] code stdout stderr
+    expect {$code == 0} $stderr
+    expect {[string match "*P_BIAS         1 uW *-pbias*" $stdout]} "no P_BIAS row from -pbias"
+    expect {[file exists $output]}
+}
+
+# Write the design point that the committed one holds
+#
+# The committed point was made from the full tables, so the first line
+# differs by the -lut option of this run.
+check stage_committed {
+    set output [file join $work committed.tcl]
+    lassign [run_command $tool stage {*}$default -lut $tables -o $output] code stdout stderr
+    expect {$code == 0} $stderr
+    set written [split [slurp $output] \n]
+    expect_equal [lindex $written 0] "# elver-size stage design point, generated by 'elver-size stage $default -lut $tables', do not edit"
+    expect_equal [lrange $written 1 end] [lrange [split [slurp [file join $::root designs receiver stage.tcl]] \n] 1 end]
+}
+
+# Order the three thresholds
+#
+# Conduction losses only add, and a longer body-diode time only adds, so
+# each threshold must lie above the one before.
+check stage_threshold_order {
+    set inputs [dict create f0 125e3 q 29 rs 9.66 vemf 0.261 vrect 1.8 pbias 1e-6 length 0.45e-6 \
+        twake 1e-6 tdelay 10e-9 vdiode 0.5]
+    set design [elver::stage::design $inputs [elver::stage::table_values $tables 0.45e-6 tt 27 1.8]]
+    set eq9 [elver::stage::threshold_eq9 $inputs $design]
+    set square [elver::stage::threshold $inputs $design 0]
+    set delay [elver::stage::threshold $inputs $design 10e-9]
+    set late [elver::stage::threshold $inputs $design 60e-9]
+    puts "stage: thresholds $eq9 $square $delay $late"
+    expect {$eq9 < $square && $square < $delay && $delay < $late}
+}
+
+# Write the switch parameters for the benches
+check stage_spice_params {
+    set path [file join $::root designs receiver stage.tcl]
+    set sizing [elver::sizing::read $path]
+    set expected {}
+    foreach {device key} {MP switch_p MN switch_n} {
+        foreach field {w l ng} {
+            lappend expected ${key}_$field=[dict get $sizing device $device $field]
+        }
+    }
+    expect_equal [elver::stage::spice_params $path] ".param [join $expected { }]"
+}
+check_error stage_spice_params_missing {
+    elver::stage::spice_params [file join $work absent.tcl]
+} "stage design point: *not found*"
+set noSwitch [file join $work no_switch.tcl]
+set channel [open $noSwitch w]
+puts $channel "device MN w 1980u l 0.45u ng 198"
+close $channel
+check_error stage_spice_params_no_switch {elver::stage::spice_params $noSwitch} "*no key*"
+
+# Stop the sweep with exit 1 when ngspice fails
+check stage_check_ngspice_fails {
+    set bin [fake_command [file join $work fake] ngspice {echo "Error: no such model"; exit 1}]
+    set output [file join $work fails.tcl]
+    set path $::env(PATH)
+    set ::env(PATH) $bin:$path
+    try {
+        lassign [run_command $tool stage {*}$default -lut $tables -o $output -check -jobs 2] code stdout stderr
+    } finally {
+        set ::env(PATH) $path
+    }
+    expect_failure [list $code $stdout $stderr] 1 "*in run */build/runs/stage_*"
+}
