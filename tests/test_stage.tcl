@@ -63,6 +63,7 @@ foreach {name sweep losses pattern} {
     short      {1 2}        {2 1}         "*at least three points*"
     uneven     {1 2 3}      {2 1}         "*one loss for each width*"
     word       {1 2 3}      {2 x 3}       "*not a pair of numbers*"
+    nan        {1 2 3}      {2 NaN 3}     "*not a pair of numbers*"
     falling    {1 3 2}      {2 1 3}       "*widths must rise*"
     zero       {0 1 2}      {2 1 3}       "*not positive*"
 } {
@@ -177,4 +178,28 @@ check stage_check_ngspice_fails {
         set ::env(PATH) $path
     }
     expect_failure [list $code $stdout $stderr] 1 "*in run */build/runs/stage_*"
+}
+
+# Count gate edges after the settling periods
+#
+# The clean file has one fall of each gate in each 4 us period. The double
+# file adds a second fall of v(gpp) in its second period.
+foreach {name file start expected} {
+    clean       stage_gates_clean.txt  0       {{v(gpp) 2} {v(gpn) 2}}
+    after_start stage_gates_clean.txt  2.5e-6  {{v(gpp) 1} {v(gpn) 2}}
+    double      stage_gates_double.txt 0       {{v(gpp) 3} {v(gpn) 2}}
+} {
+    check stage_gate_edges_$name {
+        expect_equal [elver::stage::gate_edges [file join $::root tests cases $file] $start 0.9] $expected
+    }
+}
+foreach {name file pattern} {
+    garbled  stage_gates_garbled.txt  "*line 3 holds 'nan'*"
+    short    stage_gates_short.txt    "*line 3 holds 2 values, expected 3*"
+    headless stage_gates_headless.txt "*does not start with a heading*"
+    missing  stage_gates_absent.txt   "no gate waveforms*"
+} {
+    check_error stage_gate_edges_$name {
+        elver::stage::gate_edges [file join $::root tests cases $file] 0 0.9
+    } $pattern
 }

@@ -460,8 +460,14 @@ proc elver::stage::bench_deck {inputs design wn wp} {
             "let p_$name = energy_$name / $span" \
             "print p_$name"
     }
+    lappend lines "set wr_singlescale" "set wr_vecnames" "wrdata gates.txt v(gnp) v(gnn) v(gpp) v(gpn)"
     lappend lines "let sim_end = time\[length(time)-1\]" "print sim_end" ".endc" ".end"
     return "[join $lines \n]\n"
+}
+
+# Accept a plain finite number only, because Tcl takes NaN and Inf as doubles
+proc elver::stage::Number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
 # Find the least loss of a width sweep
@@ -477,7 +483,7 @@ proc elver::stage::minimum {widths losses} {
         error "a sweep needs at least three points, not [llength $widths]"
     }
     foreach width $widths loss $losses {
-        if {![string is double -strict $width] || ![string is double -strict $loss]} {
+        if {![Number $width] || ![Number $loss]} {
             error "sweep point '$width $loss' is not a pair of numbers"
         }
         if {$width <= 0} {
@@ -516,6 +522,49 @@ proc elver::stage::minimum {widths losses} {
     return [dict create bracketed 1 index $lowest width [expr {exp($x)}] loss $loss]
 }
 
+# Count the falling edges of each gate through half the rail after a time
+#
+# The file is ngspice wrdata output with one time column and a heading.
+proc elver::stage::gate_edges {path start threshold} {
+    if {![file readable $path]} {
+        error "no gate waveforms '$path'"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set names [lrange [lindex $lines 0] 1 end]
+    if {[lindex $lines 0 0] ne "time" || ![llength $names]} {
+        error "'$path' does not start with a heading of time and gate names"
+    }
+    set counts [lrepeat [llength $names] 0]
+    set previous {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[llength $line] != [llength $names] + 1} {
+            error "'$path' line $number holds [llength $line] values, expected [expr {[llength $names] + 1}]"
+        }
+        foreach value $line {
+            if {![Number $value]} {
+                error "'$path' line $number holds '$value', which is not a number"
+            }
+        }
+        set values [lrange $line 1 end]
+        if {[lindex $line 0] > $start && [llength $previous]} {
+            foreach before $previous after $values index [lsearch -all $names *] {
+                if {$before >= $threshold && $after < $threshold} {
+                    lset counts $index [expr {[lindex $counts $index] + 1}]
+                }
+            }
+        }
+        set previous $values
+    }
+    if {$number < 3} {
+        error "'$path' holds no waveform"
+    }
+    return [lmap name $names count $counts {list $name $count}]
+}
+
 # Raise an error for a check that fails, reported with exit status 1
 proc elver::stage::check_error {message} {
     return -code error -errorcode {ELVER CHECK} $message
@@ -524,6 +573,8 @@ proc elver::stage::check_error {message} {
 # Sweep both widths in the receiver bench and compare with the prediction
 proc elver::stage::check {inputs design} {
     variable factors
+    variable settle_periods
+    variable measured_periods
     variable width_tolerance
     variable power_tolerance
     set wn [dict get $design wn]
@@ -560,8 +611,21 @@ proc elver::stage::check {inputs design} {
         dict set powers [file tail $folder] [elver::ngspice::values $output $names $folder]
     }
 
-    # Judge each sweep by its least switch loss
+    # Demand one edge of every gate a period, so no loss hides a double switching
     set failures {}
+    set start [expr {$settle_periods / [dict get $inputs f0]}]
+    foreach run $runs {
+        set folder [lindex $run 0]
+        foreach pair [gate_edges [file join $folder gates.txt] $start [expr {[dict get $inputs vrect] / 2}]] {
+            lassign $pair name count
+            if {$count != $measured_periods} {
+                lappend failures "$name falls $count times in $measured_periods periods in run $folder"
+                puts "stage -check: $name falls $count times in $measured_periods periods in run $folder: fail"
+            }
+        }
+    }
+
+    # Judge each sweep by its least switch loss
     foreach {swept label predicted column} [list n W_N $wn 0 p W_P $wp 1] {
         set widths {}
         set losses {}
