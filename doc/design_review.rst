@@ -18,7 +18,8 @@ that sizing and the layout is drawn by a Magic Tcl script.
 ``signoff run signoff/diode_comparator.toml`` runs three testbenches:
 
 * supply, with ``abstol=1e-15`` and ``iq_disabled_na`` listed in ``as_printed``
-* delay, with GATE loaded by the receiver's PMOS switch at 815 um
+* delay, with GATE loaded by the receiver's PMOS switch at the stage design
+  point (830 um in 83 fingers)
 * trip, two DC sweeps of VSW, up and then down, in 0.1 mV steps
 
 Where GATE never releases on the downward sweep, the trip testbench prints the
@@ -28,12 +29,11 @@ also prints the falling trip as ``trip_fall_mv``.
 The following parts are not built yet. Each of them stands in
 ``signoff/pending`` with its reason:
 
-* the commands ``stage``, ``comp`` and ``sheet``
+* the commands ``comp`` and ``sheet``
 * the receiver, receiver_low, threshold, release and wake testbenches
 * the planted faults
 * the Verilog-A model and the datasheet
-* the tests that compare the trip testbench with a 300 us ramp and check
-  ``stage`` against a hand calculation
+* the test that compares the trip testbench with a 300 us ramp
 
 When one of these parts is built, you move its entry in the tables below from
 "not built yet" to the check that now runs.
@@ -93,9 +93,16 @@ at tt, unless a corner is given.
        current of a 1 us ramp at tt and 27 °C (within 2%). At L = 0.45 um
        that ramp gives Q_G/V = 1.99 fF/um for the hv NMOS and 1.73 fF/um for
        the hv PMOS at 1.8 V, so the NMOS figure above is about 12% low.
-       Not built yet: the test that compares the simulated gate-drive power
-       of one switch at 125 kHz with Q_G·V·f, which comes with ``stage``.
-       ``stage`` and the receiver testbenches stand in ``signoff/pending``.
+       ``tests/test_gate_drive.tcl`` drives one switch alone from an
+       inverter at 125 kHz and compares the rail's power with Q_G·V·f from
+       the tables within 12%: the 840 um PMOS reads 1.044 of it and the
+       2000 um NMOS 0.924, while an ideal pulse source on the NMOS gate
+       reads 0.154. The NMOS reads low because the kit divides its outer
+       fringe capacitance by the number of fingers, so a 198-finger switch
+       holds 13% less gate charge than the single-finger table scaled by
+       width (``lut_fingers_charge_nmos``, a listed miss). The width sweep
+       of ``stage -check`` drives every gate from an inverter. The receiver
+       testbenches stand in ``signoff/pending``.
    * - DR-3
      - major
      - A falling trip above V_RECT releases the switch with forward current
@@ -159,9 +166,15 @@ at tt, unless a corner is given.
        cannot be a minimum, where both parts are equal. The M_P gate is
        1.5 pF, not 0.9 pF, and the gate drive is 4.2 uW.
      - The budgets are redone at the stage optimum with the kit's gate
-       charge. The hand sizing and the delay testbench use M_P at 815 um.
-     - Not built yet. The ``stage`` hand-calculation test at the default
-       point will measure the widths. It stands in ``signoff/pending``.
+       charge. Every testbench loads GATE with M_P of the stage design
+       point.
+     - ``tests/test_stage_hand.tcl`` checks L_S, Δi_L, P_EMF, τ_DE and both
+       widths against a hand calculation from the table rows. At the
+       default point ``stage`` gives W_N = 1981 um and W_P = 829 um, drawn
+       as 1980 and 830 um, with 3.16 uW of conduction and 3.16 uW of gate
+       drive in the NMOS pair and 1.16 uW of each in the PMOS pair. The
+       width sweep of ``stage -check`` finds the minima at 0.923 and 1.061
+       of these widths (``make stage`` at commit 71a31c7).
    * - DR-7
      - minor
      - The wake-up row could be met at 30% of the bias
@@ -213,8 +226,11 @@ at tt, unless a corner is given.
        switches sized for low EMF. If none reaches 50 mV, the row is recorded
        as out of reach with this analysis and the three attempts. It is a
        stretch row and gates nothing.
-     - Not built yet. The threshold testbench (tt only) and ``stage`` will
-       measure it, and both stand in ``signoff/pending``.
+     - ``stage`` reports 48.5 mV by eq. (9), 51.2 mV with conduction and
+       53.5 mV with body diodes for 10 ns at the default point, with
+       1.02 uW of bias from the hand sizing's enabled current of 2.12 uA
+       (``make stage`` at commit 71a31c7). The threshold testbench (tt only)
+       is not built yet and stands in ``signoff/pending``.
 
 Cases from a second review of the plan
 --------------------------------------
@@ -233,7 +249,7 @@ Cases from a second review of the plan
      - An offset in the pair shifts both trips by the same amount. A sample
        with +20 mV offset trips at +45 mV rising and +15 mV falling, which
        passes the rising-trip and hysteresis rows. M_P is then released with
-       about 1.3 mA still flowing (R_P is about 11.4 Ω at 815 um), so the
+       about 1.3 mA still flowing (R_P is about 11 Ω at 830 um), so the
        comparator fires again.
      - The trip testbench prints the falling trip as ``trip_fall_mv``. Rows
        of the project require it to be below 0 mV at each corner, both

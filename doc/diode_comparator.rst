@@ -37,7 +37,7 @@ Quantity                    Value
 V_RECT                      1.8 V
 Rising trip                 25 mV
 Hysteresis                  30 mV (falling trip near -5 mV)
-Switch load                 sg13_hv_pmos, 815 um x 0.45 um
+Switch load                 sg13_hv_pmos, 830 um x 0.45 um in 83 fingers
 Enabled current             under 5 uA at ff, -40 C, best-case rppd
 ==========================  ==========================================
 
@@ -116,8 +116,9 @@ Gate driver
 -----------
 
 COMP drives three inverters (I1, I2, I3) with a taper of about six. I3N is
-20 um x 0.45 um, enough to pull the 1.4 pF gate of M_P (815 um at 1.73 fF/um)
-down in about 1 ns. N2, the output of the second inverter, has the polarity of
+20 um x 0.45 um, enough to pull the 1.4 pF gate of M_P (830 um at 1.73 fF/um)
+down in about 1 ns. The switch is that of the stage design point
+``designs/receiver/stage.tcl``, which every testbench takes its GATE load from. N2, the output of the second inverter, has the polarity of
 COMP and switches MH.
 
 When EN is low, MDPG pulls PG to VRECT and MDNB pulls NB to ground, which turns

@@ -49,7 +49,12 @@ What a table holds
 
 Every value is simulated for one device of W = 10 um with one finger and
 scales with W. If you draw a different finger width, the scaling holds only
-as far as the narrow-width effects of the model allow.
+as far as the narrow-width effects of the model allow. Note that the gate
+charge and C_gg of the hv NMOS do not scale with the number of fingers. The
+kit divides the NMOS outer fringe capacitance by ng, so a device of 198
+fingers of 10 um holds 13% less gate charge at 1.8 V than 198 times the
+table's single finger (``tests/test_lut_fingers.tcl``, a listed miss). The hv
+PMOS has no fringe term and scales exactly, and g_ds scales exactly for both.
 
 =======  ================================================  ===================
 Axis     Full grid                                          Coarse grid
@@ -195,3 +200,164 @@ starts with ``block CORNER TEMP VSB`` and holds three sections:
 Every number is written with five significant digits as ngspice's
 ``wrdata`` writes it. A lookup checks each block that it reads, row by row,
 and stops on a row that is cut short or garbled.
+
+Power stage
+-----------
+
+The receiver has two energizing NMOS switches M_N+ and M_N− and two PMOS diode
+switches M_P+ and M_P− into VRECT. ``elver-size stage`` sizes them from the
+coil, the EMF and the device tables, and writes the design point that the
+comparator and its testbenches take their switch load from::
+
+    bin/elver-size stage -f0 125k -q 29 -rs 9.66 -vemf 261m -vrect 1.8
+
+The coil inductance follows from Q and ESR, L_S = Q·R_S/(2π·f0). Eqs. (6) and
+(8) of the capacitor-free receiver paper give the peak energizing current
+Δi_L and the EMF power P_EMF, and the coil then drains into VRECT in
+τ_DE = L_S·Δi_L/V_RECT. The RMS currents are taken from half-sine energizing
+parts that fill the period (i²_EN = 3/8·Δi_L²) and two linear ramps of τ_DE a
+period (i²_DE = Δi_L²·2·τ_DE·f0/3). The conduction loss of eq. (10) uses R·W
+of each device, read from the tables as 1/g_ds at V_GS = V_RECT, V_DS = 0 and
+V_SB = 0, and the gate-drive loss of eq. (11) uses the table's gate charge
+Q_G(V_RECT) per width in place of C_ox·W·L·V_RECT. Each loss then has the
+form a/W + b·W, so each pair of switches is least lossy at W = sqrt(a/b),
+where conduction and gate drive are equal. The widths are drawn in whole
+fingers of 10 um, the finger of the tables.
+
+The threshold EMF is given three ways. Eq. (9) counts gate drive and bias
+only. The second figure adds the conduction losses, which scale with the
+square of the EMF, and the third adds the body diodes, which carry Δi_L
+during the comparator's turn-on delay twice a period. Each is the lowest EMF
+at which the net output power is positive. The bias power is that of two
+comparators, each enabled for the wake-up time and its de-energizing time
+once a period, at the enabled current ``iq`` of the comparator design point.
+
+=============  ==========================================  ===============================================
+Option         Default                                     Meaning
+=============  ==========================================  ===============================================
+``-f0``        (required)                                  EMF frequency
+``-q``         (required)                                  coil quality factor at f0
+``-rs``        (required)                                  coil ESR in ohm
+``-vemf``      (required)                                  peak EMF
+``-vrect``     (required)                                  rectified output, at most 1.8 V (the tables' end)
+``-l``         ``0.45u``                                   length of all four switches
+``-corner``    ``tt``                                      corner of the table values
+``-temp``      ``27``                                      temperature of the table values in °C
+``-lut``       ``build/lut``                               folder of the device tables
+``-sizing``    ``designs/diode_comparator/sizing.tcl``     comparator design point, for ``iq``
+``-pbias``     from ``-sizing``                            bias power of both comparators, in place of ``iq``
+``-twake``     ``1u``                                      enabled time before each de-energizing period
+``-tdelay``    ``10n``                                     comparator delay for the body-diode loss
+``-vdiode``    ``0.5``                                     body-diode drop during that delay
+``-trip``      ``25m``                                     rising trip of the behavioural comparators
+``-o``         ``designs/receiver/stage.tcl``              design point file
+``-jobs``      number of cores                             ngspice processes at once for ``-check``
+``-check``     off                                         also run the width sweep
+=============  ==========================================  ===============================================
+
+The default ``-vdiode`` is the forward drop of the body diode of an 840 um hv
+PMOS at tt, 27 °C, which an operating point puts at 0.45 V at 0.36 mA and
+0.55 V at 1.86 mA. The command exits with status 2, and writes nothing, on a
+missing or garbled value, a frequency, Q, ESR, EMF or V_RECT that is zero or
+negative, a V_RECT above 1.8 V, a missing table or a comparator design point
+without ``iq`` when ``-pbias`` is not given.
+
+The report at the default point, from ``make stage`` at commit 71a31c7 on the
+full tables, is below.
+
+==============  ==============  ================================================
+Figure          Value           Basis
+==============  ==============  ================================================
+L_S             356.7 uH        Q·R_S/(2π·f0)
+Δi_L            1.863 mA        eq. (6)
+P_EMF           154.8 uW        eq. (8)
+τ_DE            369.2 ns        L_S·Δi_L/V_RECT
+i_L,EN RMS      1.141 mA        half-sine energizing parts
+i_L,DE RMS      326.9 uA        de-energizing ramps
+R_N·W           2.312 kΩ·um     1/g_ds at V_GS = 1.8 V, V_DS = 0
+R_P·W           9.003 kΩ·um     1/g_ds at V_SG = 1.8 V, V_SD = 0
+Q_G/W NMOS      3.549 fC/um     gate charge at 1.8 V (1.97 fF/um)
+Q_G/W PMOS      3.109 fC/um     gate charge at 1.8 V (1.73 fF/um)
+W_N             1980.9 um       drawn 1980 um in 198 fingers
+W_P             829.2 um        drawn 830 um in 83 fingers
+P_C NMOS        3.164 uW        both switches at W_N
+P_GD NMOS       3.164 uW        both switches at W_N
+P_C PMOS        1.16 uW         both switches at W_P
+P_GD PMOS       1.16 uW         both switches at W_P
+P_RS            13.61 uW        coil ESR
+E_GD            34.59 pJ        four drawn gates a period
+P_BIAS          1.019 uW        2 × 2.12 uA for 1 us + τ_DE, at the eq. (9) threshold
+v_EMF(MIN)      48.49 mV        eq. (9)
+v_EMF(MIN)      51.24 mV        with conduction
+v_EMF(MIN)      53.49 mV        and body diodes for 10 ns at 0.5 V
+==============  ==============  ================================================
+
+The design point file holds the inputs, the coil figures, the optimum widths
+and losses, the drawn switches as ``device MN`` and ``device MP`` lines and
+the gate charge of each drawn switch (``qg_n``, ``qg_p``). It is read like a
+sizing file, and its first line names the command that wrote it. ``make
+stage`` writes the same point to ``build/receiver/stage.tcl``, and the
+signoff run compares it with the committed file, so you run the command
+without ``-o`` to renew the committed point after a change. ``make netlist`` turns its switches into the parameters
+``switch_p_w``, ``switch_p_l`` and ``switch_p_ng`` (and the same for
+``switch_n``) in ``build/netlist/stage.spice``, which the signoff
+configuration includes, so GATE is loaded in every bench by M_P at the stage
+design point.
+
+Width check
+~~~~~~~~~~~
+
+``-check`` simulates the receiver at tt, 27 °C. The coil and its EMF drive
+the four kit switches, each gate from a CMOS inverter of kit devices (W/20
+PMOS, W/40 NMOS) with its own 1.8 V DC source, and the gate-drive power is
+that source's average power. An ideal pulse source on a gate would give back
+most of the charge on the falling edge and hide the gate-drive loss. The
+comparators are behavioural. Each asserts at VSW = VRECT + ``-trip`` within
+1 ns, releases at VRECT, where the coil current is zero as eq. (8) assumes,
+and takes 20 ns to release, so the dip that M_P's own gate edge couples into
+VSW at turn-on does not release it. An ideal controller opens M_N+ at the
+falling zero crossing of the EMF (M_N− at the rising one) and closes it again
+once the comparator has released and VSW has fallen below VRECT/2. A latch
+lets M_P engage only once a period, because the gate's kick through C_gd at
+release lifts VSW past the rising trip again.
+
+W_N is swept over 0.25 to 4 times its prediction with W_P at its prediction,
+and then the other way round, nine points each on a log scale, 17 runs in
+all. Each run lasts four periods, and every power is averaged over the last
+two. The loss of a pair is the conduction (v·i of both switches, body diodes
+included) plus the gate drive of both. A parabola in log W through the lowest
+point and its neighbours gives the minimum, and a lowest point at either end
+is reported as not bracketed. The check passes when both minima lie within
+30% of the predicted widths, the simulated P_EMF lies within 10% of eq. (8),
+and every gate falls exactly once a period. It exits with status 1 otherwise.
+
+The sweep from ``make stage`` at commit 71a31c7:
+
+==========  =========  ==========  ==========  =========  =========  ==========  ==========
+W_N (um)    P_C (uW)   P_GD (uW)   sum (uW)    W_P (um)   P_C (uW)   P_GD (uW)   sum (uW)
+==========  =========  ==========  ==========  =========  =========  ==========  ==========
+495.2       11.379     0.795       12.173      207.3      4.353      0.213       4.567
+700.4       8.498      1.121       9.619       293.2      3.236      0.295       3.531
+990.5       5.914      1.636       7.550       414.6      2.420      0.411       2.831
+1400.7      4.307      2.370       6.677       586.3      1.851      0.794       2.644
+1980.9      3.179      3.239       6.417       829.2      1.382      0.927       2.310
+2801.5      2.350      4.778       7.128       1172.6     1.038      1.437       2.475
+3961.9      1.755      6.902       8.657       1658.4     0.930      2.132       3.062
+5602.9      1.386      9.860       11.246      2345.3     0.896      3.262       4.159
+7923.7      1.172      14.709      15.881      3316.7     1.306      4.068       5.374
+==========  =========  ==========  ==========  =========  =========  ==========  ==========
+
+The W_N minimum lies at 1827.7 um, 0.923 of the prediction, and the W_P
+minimum at 879.5 um, 1.061 of it. The simulated P_EMF is 154.27 uW, 0.3%
+below eq. (8), and 136.2 uW reaches VRECT at the predicted widths. At the
+predicted widths the NMOS gate drive reads 2% above eq. (11) and the PMOS
+gate drive 20% below it, because the PMOS gate moves while VSW swings, so
+its charge differs from Q_G at V_DS = 0. The PMOS conduction includes the
+body diodes during the turn-on, which is why it rises again at the widest
+point.
+
+``tests/test_gate_drive.tcl`` drives one switch alone from an inverter at
+125 kHz and compares the rail's power with Q_G·V·f from the tables. The
+840 um PMOS reads 1.044 of it. The 2000 um NMOS reads 0.924, because of the
+finger effect described under the tables, and an ideal pulse source on the
+same gate reads 0.154.

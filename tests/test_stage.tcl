@@ -91,6 +91,7 @@ foreach option {-f0 -q -rs -vemf -vrect} {
 refused no_value [list {*}$default -l] "*option -l needs a value*"
 refused unknown [list {*}$default -width 3] "*unknown option '-width'*"
 refused high_rail [dict replace $default -vrect 2.5] "*at most 1.8 V*"
+refused slow_drain [dict replace $default -vemf 3.1 -vrect 0.1] "*to drain into V_RECT, more than half a period*"
 refused nokit_corner [list {*}$default -corner nokit] "*unknown corner 'nokit'*"
 refused short [list {*}$default -l 0.3u] "*below its minimum*"
 refused no_table [list {*}$default -l 0.5u] "*no table*elver-size lut -dev sg13_hv_nmos -l 0.5u*"
@@ -203,3 +204,68 @@ foreach {name file pattern} {
         elver::stage::gate_edges [file join $::root tests cases $file] 0 0.9
     } $pattern
 }
+
+# Judge synthetic sweeps around a prediction of 1000 um and 500 um
+#
+# Each loss is a parabola in log W with its vertex at the given ratio of the
+# prediction, split evenly over conduction and gate drive of both switches.
+proc synthetic {ratio_n ratio_p emf_ratio {edges {}}} {
+    set design [dict create wn 1000e-6 wp 500e-6 pemf 100e-6]
+    set points [dict create]
+    set powers [dict create]
+    set counts [dict create]
+    set index 0
+    foreach factor {0.25 0.353553 0.5 0.707107 1 1.414214 2 2.828427 4} {
+        incr index
+        foreach {swept wn wp} [list n [expr {1000e-6 * $factor}] 500e-6 p 1000e-6 [expr {500e-6 * $factor}]] {
+            set name [expr {$factor == 1 ? "stage_centre" : "stage_w${swept}_$index"}]
+            dict lappend points $swept $name
+            dict set points width $name [list $wn $wp]
+            set loss_n [expr {4e-6 + 1e-6 * log($wn / (1000e-6 * $ratio_n)) ** 2}]
+            set loss_p [expr {2e-6 + 1e-6 * log($wp / (500e-6 * $ratio_p)) ** 2}]
+            dict set powers $name [dict create \
+                p_cond_np [expr {$loss_n / 4}] p_cond_nn [expr {$loss_n / 4}] \
+                p_gate_np [expr {$loss_n / 4}] p_gate_nn [expr {$loss_n / 4}] \
+                p_cond_pp [expr {$loss_p / 4}] p_cond_pn [expr {$loss_p / 4}] \
+                p_gate_pp [expr {$loss_p / 4}] p_gate_pn [expr {$loss_p / 4}] \
+                p_emf [expr {100e-6 * $emf_ratio}] p_rect 90e-6]
+            dict set counts $name {{v(gnp) 2} {v(gnn) 2} {v(gpp) 2} {v(gpn) 2}}
+        }
+    }
+    dict for {name pairs} $edges {
+        dict set counts $name $pairs
+    }
+    return [elver::stage::judge $design $points $powers $counts]
+}
+foreach {name ratio_n ratio_p emf edges pattern} {
+    centred      1.0   1.0   1.0    {} ""
+    wide_inside  1.29  1.0   1.0    {} ""
+    wide_outside 1.31  1.0   1.0    {} "W_N minimum at 1.310*"
+    narrow_inside 1.0  0.71  1.0    {} ""
+    narrow_outside 1.0 0.69  1.0    {} "W_P minimum at 0.690*"
+    emf_high_inside 1.0 1.0  1.099  {} ""
+    emf_high_outside 1.0 1.0 1.101  {} "P_EMF +10.1% from eq. (8)"
+    emf_low_inside 1.0 1.0   0.901  {} ""
+    emf_low_outside 1.0 1.0  0.899  {} "P_EMF -10.1% from eq. (8)"
+    upper_end    5.0   1.0   1.0    {} "W_N minimum not bracketed: the least loss is at the upper end*"
+    lower_end    1.0   0.2   1.0    {} "W_P minimum not bracketed: the least loss is at the lower end*"
+    double_edge  1.0   1.0   1.0    {stage_wp_3 {{v(gnp) 2} {v(gnn) 2} {v(gpp) 3} {v(gpn) 2}}} "v(gpp) falls 3 times in 2 periods in run stage_wp_3"
+    lost_edge    1.0   1.0   1.0    {stage_centre {{v(gnp) 1} {v(gnn) 2} {v(gpp) 2} {v(gpn) 2}}} "v(gnp) falls 1 times in 2 periods in run stage_centre"
+} {
+    check stage_judge_$name {
+        set failures [dict get [synthetic $ratio_n $ratio_p $emf $edges] failures]
+        if {$pattern eq ""} {
+            expect_equal $failures {}
+        } else {
+            expect {[llength $failures] == 1} "failures: $failures"
+            expect {[string match $pattern [lindex $failures 0]]} "failure '[lindex $failures 0]' does not match '$pattern'"
+        }
+    }
+}
+
+# Refuse a run without one of its powers
+check_error stage_judge_missing {
+    set design [dict create wn 1000e-6 wp 500e-6 pemf 100e-6]
+    elver::stage::judge $design [dict create n stage_centre p stage_centre width {stage_centre {1e-3 5e-4}}] \
+        [dict create stage_centre {p_emf 1e-4}] {}
+} "*p_cond_np*"

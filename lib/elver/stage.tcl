@@ -64,6 +64,12 @@ proc elver::stage::Inputs {arguments} {
     foreach device {sg13_hv_nmos sg13_hv_pmos} {
         dict set options length [elver::kit::check_length $device [dict get $options l]]
     }
+
+    # Refuse a coil that cannot drain into V_RECT within half a period
+    set tde [dict get [Coil $options [dict get $options vemf]] tde]
+    if {2 * $tde * [dict get $options f0] >= 1} {
+        elver::cli::usage_error "the coil needs [elver::units::format $tde]s to drain into V_RECT, more than half a period"
+    }
     return $options
 }
 
@@ -353,12 +359,12 @@ proc elver::stage::main {args} {
 
 # Write the receiver deck of one sweep point
 #
-# The comparators are behavioural, respond in 1 ns and release at V_RECT,
-# where the coil current is zero, as eqs. (8) and (10) assume. Each side holds two latches of the
-# ideal controller: armed from the EMF zero crossing until its comparator
-# releases, and seen once its comparator has asserted. Without them the
-# gate's own kick through C_gd lifts v_SW past the rising trip again
-# after the release, and M_P switches twice a period.
+# The comparators are behavioural and release at V_RECT, where the coil
+# current is zero, as eqs. (8) and (10) assume. Each side holds two latches
+# of the ideal controller: armed from the EMF zero crossing until its
+# comparator releases, and seen once its comparator has asserted. Without
+# them the gate's own kick through C_gd lifts v_SW past the rising trip
+# again after the release, and M_P switches twice a period.
 proc elver::stage::bench_deck {inputs design wn wp} {
     variable settle_periods
     variable measured_periods
@@ -570,13 +576,82 @@ proc elver::stage::check_error {message} {
     return -code error -errorcode {ELVER CHECK} $message
 }
 
+# Judge the sweep from the powers and gate edges of its runs
+#
+# Points holds the run names of each sweep (keys n and p, rising widths) and
+# the widths of each run. The result holds the report lines and the
+# failures, none when the check passes.
+proc elver::stage::judge {design points powers edges} {
+    variable measured_periods
+    variable width_tolerance
+    variable power_tolerance
+    set wn [dict get $design wn]
+    set wp [dict get $design wp]
+    set lines {}
+    set failures {}
+
+    # Demand one edge of every gate a period, so no loss hides a double switching
+    dict for {run pairs} $edges {
+        foreach pair $pairs {
+            lassign $pair name count
+            if {$count != $measured_periods} {
+                lappend failures "$name falls $count times in $measured_periods periods in run $run"
+                lappend lines "$name falls $count times in $measured_periods periods in run $run: fail"
+            }
+        }
+    }
+
+    # Judge each sweep by its least switch loss
+    foreach {swept label predicted column} [list n W_N $wn 0 p W_P $wp 1] {
+        set widths {}
+        set losses {}
+        lappend lines [format "%s sweep, %-10s %-10s %-10s %s" $label "W (um)" "P_C (uW)" "P_GD (uW)" "sum (uW)"]
+        foreach name [dict get $points $swept] {
+            set figures [dict get $powers $name]
+            set conduction [expr {[dict get $figures p_cond_${swept}p] + [dict get $figures p_cond_${swept}n]}]
+            set gate [expr {[dict get $figures p_gate_${swept}p] + [dict get $figures p_gate_${swept}n]}]
+            set width [lindex [dict get $points width $name] $column]
+            lappend widths $width
+            lappend losses [expr {$conduction + $gate}]
+            lappend lines [format "%s sweep, %-10.1f %-10.3f %-10.3f %.3f" $label [expr {$width * 1e6}] \
+                [expr {$conduction * 1e6}] [expr {$gate * 1e6}] [expr {($conduction + $gate) * 1e6}]]
+        }
+        set least [minimum $widths $losses]
+        if {![dict get $least bracketed]} {
+            set end [expr {[dict get $least index] == 0 ? "lower" : "upper"}]
+            lappend failures "$label minimum not bracketed: the least loss is at the $end end of the sweep"
+            lappend lines "$label minimum not bracketed, least loss at [format %.1f [expr {[dict get $least width] * 1e6}]] um, the $end end: fail"
+            continue
+        }
+        set ratio [expr {[dict get $least width] / $predicted}]
+        set verdict [expr {abs($ratio - 1) <= $width_tolerance ? "pass" : "fail"}]
+        lappend lines [format "%s minimum %.1f um, %.3f of the predicted %.1f um (within %.0f%%): %s" \
+            $label [expr {[dict get $least width] * 1e6}] $ratio [expr {$predicted * 1e6}] [expr {$width_tolerance * 100}] $verdict]
+        if {$verdict eq "fail"} {
+            lappend failures [format "%s minimum at %.3f of the prediction" $label $ratio]
+        }
+    }
+
+    # Compare the EMF power at the predicted widths with eq. (8)
+    set simulated [dict get $powers stage_centre p_emf]
+    set ratio [expr {$simulated / [dict get $design pemf]}]
+    set verdict [expr {abs($ratio - 1) <= $power_tolerance ? "pass" : "fail"}]
+    lappend lines [format "P_EMF %.2f uW against %.2f uW by eq. (8), %+.1f%% (within %.0f%%): %s" \
+        [expr {$simulated * 1e6}] [expr {[dict get $design pemf] * 1e6}] [expr {($ratio - 1) * 100}] \
+        [expr {$power_tolerance * 100}] $verdict]
+    if {$verdict eq "fail"} {
+        lappend failures [format "P_EMF %+.1f%% from eq. (8)" [expr {($ratio - 1) * 100}]]
+    }
+    lappend lines [format "P_RECT %.2f uW at the predicted widths" [expr {[dict get $powers stage_centre p_rect] * 1e6}]]
+
+    return [dict create lines $lines failures $failures]
+}
+
 # Sweep both widths in the receiver bench and compare with the prediction
 proc elver::stage::check {inputs design} {
     variable factors
     variable settle_periods
     variable measured_periods
-    variable width_tolerance
-    variable power_tolerance
     set wn [dict get $design wn]
     set wp [dict get $design wp]
 
@@ -603,71 +678,32 @@ proc elver::stage::check {inputs design} {
     flush stdout
     set outputs [elver::ngspice::run_all $runs [dict get $inputs jobs]]
 
-    # Read every power of every run
-    set names {p_cond_np p_cond_nn p_cond_pp p_cond_pn p_gate_np p_gate_nn p_gate_pp p_gate_pn p_emf p_rect}
+    # Read every power of every run that reached its end
+    set names {p_cond_np p_cond_nn p_cond_pp p_cond_pn p_gate_np p_gate_nn p_gate_pp p_gate_pn p_emf p_rect sim_end}
+    set stop [expr {($settle_periods + $measured_periods) / [dict get $inputs f0]}]
     set powers [dict create]
     foreach run $runs output $outputs {
         set folder [lindex $run 0]
-        dict set powers [file tail $folder] [elver::ngspice::values $output $names $folder]
+        set figures [elver::ngspice::values $output $names $folder]
+        if {[dict get $figures sim_end] < $stop * (1 - 1e-6)} {
+            elver::ngspice::run_error "the transient stopped at [elver::units::format [dict get $figures sim_end]]s in run $folder"
+        }
+        dict set powers [file tail $folder] $figures
     }
 
-    # Demand one edge of every gate a period, so no loss hides a double switching
-    set failures {}
+    # Count the gate edges of every run
+    set edges [dict create]
     set start [expr {$settle_periods / [dict get $inputs f0]}]
     foreach run $runs {
         set folder [lindex $run 0]
-        foreach pair [gate_edges [file join $folder gates.txt] $start [expr {[dict get $inputs vrect] / 2}]] {
-            lassign $pair name count
-            if {$count != $measured_periods} {
-                lappend failures "$name falls $count times in $measured_periods periods in run $folder"
-                puts "stage -check: $name falls $count times in $measured_periods periods in run $folder: fail"
-            }
-        }
+        dict set edges [file tail $folder] [gate_edges [file join $folder gates.txt] $start [expr {[dict get $inputs vrect] / 2}]]
     }
 
-    # Judge each sweep by its least switch loss
-    foreach {swept label predicted column} [list n W_N $wn 0 p W_P $wp 1] {
-        set widths {}
-        set losses {}
-        puts [format "stage -check: %s sweep, %-10s %-10s %-10s %s" $label "W (um)" "P_C (uW)" "P_GD (uW)" "sum (uW)"]
-        foreach name [dict get $points $swept] {
-            set figures [dict get $powers $name]
-            set conduction [expr {[dict get $figures p_cond_${swept}p] + [dict get $figures p_cond_${swept}n]}]
-            set gate [expr {[dict get $figures p_gate_${swept}p] + [dict get $figures p_gate_${swept}n]}]
-            set width [lindex [dict get $points width $name] $column]
-            lappend widths $width
-            lappend losses [expr {$conduction + $gate}]
-            puts [format "stage -check: %s sweep, %-10.1f %-10.3f %-10.3f %.3f" $label [expr {$width * 1e6}] \
-                [expr {$conduction * 1e6}] [expr {$gate * 1e6}] [expr {($conduction + $gate) * 1e6}]]
-        }
-        set least [minimum $widths $losses]
-        if {![dict get $least bracketed]} {
-            set end [expr {[dict get $least index] == 0 ? "lower" : "upper"}]
-            lappend failures "$label minimum not bracketed: the least loss is at the $end end of the sweep"
-            puts "stage -check: $label minimum not bracketed, least loss at [format %.1f [expr {[dict get $least width] * 1e6}]] um, the $end end: fail"
-            continue
-        }
-        set ratio [expr {[dict get $least width] / $predicted}]
-        set verdict [expr {abs($ratio - 1) <= $width_tolerance ? "pass" : "fail"}]
-        puts [format "stage -check: %s minimum %.1f um, %.3f of the predicted %.1f um (within %.0f%%): %s" \
-            $label [expr {[dict get $least width] * 1e6}] $ratio [expr {$predicted * 1e6}] [expr {$width_tolerance * 100}] $verdict]
-        if {$verdict eq "fail"} {
-            lappend failures [format "%s minimum at %.3f of the prediction" $label $ratio]
-        }
+    set verdict [judge $design $points $powers $edges]
+    foreach line [dict get $verdict lines] {
+        puts "stage -check: $line"
     }
-
-    # Compare the EMF power at the predicted widths with eq. (8)
-    set simulated [dict get $powers stage_centre p_emf]
-    set ratio [expr {$simulated / [dict get $design pemf]}]
-    set verdict [expr {abs($ratio - 1) <= $power_tolerance ? "pass" : "fail"}]
-    puts [format "stage -check: P_EMF %.2f uW against %.2f uW by eq. (8), %+.1f%% (within %.0f%%): %s" \
-        [expr {$simulated * 1e6}] [expr {[dict get $design pemf] * 1e6}] [expr {($ratio - 1) * 100}] \
-        [expr {$power_tolerance * 100}] $verdict]
-    if {$verdict eq "fail"} {
-        lappend failures [format "P_EMF %+.1f%% from eq. (8)" [expr {($ratio - 1) * 100}]]
-    }
-    puts [format "stage -check: P_RECT %.2f uW at the predicted widths" [expr {[dict get $powers stage_centre p_rect] * 1e6}]]
-
+    set failures [dict get $verdict failures]
     if {[llength $failures]} {
         check_error "stage -check failed: [join $failures {; }]"
     }
