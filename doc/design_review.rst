@@ -174,7 +174,7 @@ at tt, unless a corner is given.
        as 1980 and 830 um, with 3.16 uW of conduction and 3.16 uW of gate
        drive in the NMOS pair and 1.16 uW of each in the PMOS pair. The
        width sweep of ``stage -check`` finds the minima at 0.923 and 1.061
-       of these widths (``make stage`` at commit 71a31c7).
+       of these widths (``make stage`` at commit c4e3248).
    * - DR-7
      - minor
      - The wake-up row could be met at 30% of the bias
@@ -229,7 +229,7 @@ at tt, unless a corner is given.
      - ``stage`` reports 48.5 mV by eq. (9), 51.2 mV with conduction and
        53.5 mV with body diodes for 10 ns at the default point, with
        1.02 uW of bias from the hand sizing's enabled current of 2.12 uA
-       (``make stage`` at commit 71a31c7). The threshold testbench (tt only)
+       (``make stage`` at commit c4e3248). The threshold testbench (tt only)
        is not built yet and stands in ``signoff/pending``.
 
 Cases from a second review of the plan

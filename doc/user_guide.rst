@@ -262,7 +262,7 @@ missing or garbled value, a frequency, Q, ESR, EMF or V_RECT that is zero or
 negative, a V_RECT above 1.8 V, a missing table or a comparator design point
 without ``iq`` when ``-pbias`` is not given.
 
-The report at the default point, from ``make stage`` at commit 71a31c7 on the
+The report at the default point, from ``make stage`` at commit c4e3248 on the
 full tables, is below.
 
 ==============  ==============  ================================================
@@ -331,7 +331,7 @@ is reported as not bracketed. The check passes when both minima lie within
 30% of the predicted widths, the simulated P_EMF lies within 10% of eq. (8),
 and every gate falls exactly once a period. It exits with status 1 otherwise.
 
-The sweep from ``make stage`` at commit 71a31c7:
+The sweep from ``make stage`` at commit c4e3248:
 
 ==========  =========  ==========  ==========  =========  =========  ==========  ==========
 W_N (um)    P_C (uW)   P_GD (uW)   sum (uW)    W_P (um)   P_C (uW)   P_GD (uW)   sum (uW)
