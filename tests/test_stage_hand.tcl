@@ -86,3 +86,54 @@ check stage_hand_threshold {
     puts "stage_hand: eq. (9) [elver::stage::threshold_eq9 $inputs $design], by hand $expected"
     expect_near [elver::stage::threshold_eq9 $inputs $design] $expected 0.001
 }
+
+# Check the RMS currents, the ESR loss and the bias power by hand
+#
+# i_EN = sqrt(3/8) delta i_L, i_DE = delta i_L sqrt(2 tau_DE f0 / 3),
+# P_RS = R_S (i_EN^2 + i_DE^2), and two comparators of 2.12 uA at 1.8 V are
+# enabled for 1 us + tau_DE once a period.
+set inputs [dict create f0 125e3 q 29 rs 9.66 vemf 0.261 vrect 1.8 iq 2.12e-6 length 0.45e-6 \
+    twake 1e-6 tdelay 10e-9 vdiode 0.5]
+set handDesign [elver::stage::design $inputs [elver::stage::table_values $tables 0.45e-6 tt 27 1.8]]
+foreach {name expected} [list \
+    ien [expr {sqrt(3.0 / 8) * 1.863e-3}] \
+    ide [expr {1.863e-3 * sqrt(2 * 369.2e-9 * 125e3 / 3)}] \
+    prs [expr {9.66 * (3.0 / 8 * 1.863e-3 ** 2 + 1.863e-3 ** 2 * 2 * 369.2e-9 * 125e3 / 3)}]] {
+    check stage_hand_$name {
+        puts "stage_hand: $name [dict get $handDesign $name], by hand $expected"
+        expect_near [dict get $handDesign $name] $expected 0.002
+    }
+}
+check stage_hand_bias {
+    set expected [expr {2 * 2.12e-6 * 1.8 * 125e3 * (1e-6 + 369.2e-9)}]
+    puts "stage_hand: bias at 261 mV [elver::stage::Bias $inputs 0.261], by hand $expected"
+    expect_near [elver::stage::Bias $inputs 0.261] $expected 0.002
+}
+
+# Check that the net power crosses zero at each threshold
+#
+# The net power is written out again here: EMF power less ESR and switch
+# conduction at the drawn widths, body diodes for the delay, gate drive and
+# bias.
+proc hand_net {design vemf delay} {
+    set ls 356.7e-6
+    set di [expr {$vemf / (3.14159265358979 * 125e3 * $ls)}]
+    set tde [expr {$ls * $di / 1.8}]
+    set rn [expr {[dict get $design rn_w] / [dict get $design drawn_n]}]
+    set rp [expr {[dict get $design rp_w] / [dict get $design drawn_p]}]
+    set energizing [expr {3.0 / 8 * $di ** 2}]
+    set ramps [expr {$di ** 2 * 2 * $tde * 125e3 / 3}]
+    set gate [expr {2 * 1.8 * 125e3 * ([dict get $design qn_w] * [dict get $design drawn_n] + [dict get $design qp_w] * [dict get $design drawn_p])}]
+    set bias [expr {2 * 2.12e-6 * 1.8 * 125e3 * (1e-6 + $tde)}]
+    return [expr {$vemf ** 2 / (3.14159265358979 ** 2 * 125e3 * $ls)
+        - (2 * $rn + 9.66) * $energizing - ($rn + $rp + 9.66) * $ramps
+        - 2 * 125e3 * $delay * $di * 0.5 - $gate - $bias}]
+}
+foreach {name delay} {square 0 delay 10e-9} {
+    check stage_hand_threshold_$name {
+        set threshold [elver::stage::threshold $inputs $handDesign $delay]
+        puts "stage_hand: threshold $name $threshold, net [hand_net $handDesign [expr {0.99 * $threshold}] $delay] W at 0.99 of it, [hand_net $handDesign [expr {1.01 * $threshold}] $delay] W at 1.01"
+        expect {[hand_net $handDesign [expr {0.99 * $threshold}] $delay] < 0}
+        expect {[hand_net $handDesign [expr {1.01 * $threshold}] $delay] > 0}
+    }
+}
