@@ -149,7 +149,7 @@ Measured after extraction
 -------------------------
 
 The table gives each row's worst figure over the nine corners, from
-``signoff run signoff/diode_comparator.toml`` at commit 90a7f2e on the
+``signoff run signoff/diode_comparator.toml`` at commit 6c29487 on the
 extracted layout (parasitics "rc"). The 3-sigma rows use 40 fixed-seed
 mismatch samples at every corner.
 

@@ -331,7 +331,9 @@ is reported as not bracketed. The check passes when both minima lie within
 30% of the predicted widths, the simulated P_EMF lies within 10% of eq. (8),
 and every gate falls exactly once a period. It exits with status 1 otherwise.
 
-The sweep from ``make stage`` at commit c4e3248:
+The 17 runs take 24 s on two cores (``taskset -c 0,1``, ``-jobs 2``) at
+commit d7e3416, about 2.5 s each. The sweep from ``make stage`` at commit
+c4e3248:
 
 ==========  =========  ==========  ==========  =========  =========  ==========  ==========
 W_N (um)    P_C (uW)   P_GD (uW)   sum (uW)    W_P (um)   P_C (uW)   P_GD (uW)   sum (uW)
