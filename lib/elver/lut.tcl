@@ -5,6 +5,10 @@ namespace eval elver::lut {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
     # Every table is simulated at this width with one finger, and values scale with W
+    #
+    # The hv NMOS gate charge and C_gg do not: the kit divides the NMOS outer
+    # fringe capacitance by ng, so a device of many 10 um fingers holds up to
+    # 13% less charge than the table scaled by width.
     variable width 10e-6
     variable fingers 1
 
