@@ -50,7 +50,7 @@ device MN1 w 8u l 8u ng 4
 device MHY w 1.8u l 8u ng 1
 device MH w 0.5u l 0.45u ng 1
 
-# Gate driver
+# Gate driver, for M_P of the stage design point (830 um, Q_G 2.58 pC at 1.8 V)
 device I1P w 1u l 0.45u ng 1
 device I1N w 0.5u l 0.45u ng 1
 device I2P w 6u l 0.45u ng 1
