@@ -27,20 +27,28 @@ foreach {name vertex} {inside_left 900e-6 inside_right 1100e-6} {
     }
 }
 
-# Take the lower neighbour on each side in turn
-foreach {name losses index} {
-    lower_left  {9 8 7 5 4 4.5 6 7 8}  4
-    lower_right {9 8 7 6 4 3.5 5 7 8}  5
-    both_orders {9 8 7 6 5.5 4 4.1 7 8} 5
-    reversed    {9 8 7 6 4.1 4 5.5 7 8} 5
+# Move the vertex toward the lower neighbour, on each side in turn
+#
+# The least value is picked whichever order its neighbours come in, and of
+# two equal least values the first is taken, with the vertex midway.
+foreach {name losses index side} {
+    right_lower {9 8 7 5 4 4.5 6 7 8}   4 right
+    left_lower  {9 8 7 4.5 4 5 6 7 8}   4 left
+    low_second  {9 8 7 6 5.5 4 4.1 7 8} 5 right
+    low_first   {9 8 7 6 4.1 4 5.5 7 8} 5 left
+    tie         {9 8 7 6 4 4 6 7 8}     4 middle
 } {
     check stage_minimum_$name {
         set least [elver::stage::minimum $widths $losses]
         expect {[dict get $least bracketed]}
         expect_equal [dict get $least index] $index
-        set low [lindex $widths [expr {$index - 1}]]
-        set high [lindex $widths [expr {$index + 1}]]
-        expect {[dict get $least width] > $low && [dict get $least width] < $high}
+        set here [lindex $widths $index]
+        set width [dict get $least width]
+        switch -- $side {
+            right  {expect {$width > $here && $width < [lindex $widths $index+1]}}
+            left   {expect {$width < $here && $width > [lindex $widths $index-1]}}
+            middle {expect_near $width [expr {sqrt($here * [lindex $widths $index+1])}] 1e-9}
+        }
     }
 }
 
