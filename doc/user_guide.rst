@@ -100,16 +100,16 @@ width ``w`` (default 10 um)::
     set table [elver::lut::load build/lut/sg13_hv_pmos_0.45u.lut]
     elver::lut::value $table id {corner tt temp 27 vgs 0.65 vds 0.9 vsb -0.025 w 16u}
 
-==================================  ==================================================
-Command                             Returns
-==================================  ==================================================
-``elver::lut::load PATH``           a handle of the table
-``elver::lut::field TABLE KEY``     a header field (``device``, ``l``, ``vgs`` ...)
-``elver::lut::value TABLE COL PT``  one column at the point
-``elver::lut::vgs TABLE PT``        V_GS at which the drain current is ``id`` of PT
-``elver::lut::gm_id TABLE PT``      g_m/I_D
+====================================  ===============================================
+Command                               Returns
+====================================  ===============================================
+``elver::lut::load PATH``             a handle of the table
+``elver::lut::field TABLE KEY``       a header field (``device``, ``l``, ``vgs`` ...)
+``elver::lut::value TABLE COL PT``    one column at the point
+``elver::lut::vgs TABLE PT``          V_GS at which the drain current is ``id`` of PT
+``elver::lut::gm_id TABLE PT``        g_m/I_D
 ``elver::lut::gate_charge TABLE PT``  Q_G at V_GS of PT, with no ``vds``
-==================================  ==================================================
+====================================  ===============================================
 
 Values are interpolated linearly in V_GS, V_DS and V_SB. Drain current,
 g_m and g_ds are interpolated in the log of their magnitude along V_GS and
