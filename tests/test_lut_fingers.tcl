@@ -27,6 +27,13 @@ proc deck_head {title} {
     return [list "* $title" {*}[elver::kit::includes tt] ".temp 27"]
 }
 
+# Run a deck in its own folder and return one printed value
+proc direct_value {case lines name} {
+    set folder [elver::ngspice::folder test_lut_fingers_$case]
+    write_deck $folder $lines
+    return [dict get [elver::ngspice::values [elver::ngspice::run $folder deck.sp] $name $folder] $name]
+}
+
 # Print both figures and their ratio, then hold the ratio to a bound
 proc compare {what unit scale direct table bound} {
     set ratio [expr {$table / $direct}]
@@ -53,9 +60,7 @@ foreach {kind switch} $switches {
         lappend lines "meas tran qg integ ig from=0 to=1u" .endc .end
 
         # Run the ramp and scale the table
-        set folder [elver::ngspice::folder test_lut_fingers_charge_$kind]
-        write_deck $folder $lines
-        set direct [dict get [elver::ngspice::values [elver::ngspice::run $folder deck.sp] qg $folder] qg]
+        set direct [direct_value charge_$kind $lines qg]
         set table [elver::lut::load [file join $cases ${device}_0.45u.lut]]
         set scaled [elver::lut::gate_charge $table [dict replace $point w [dict get $switch w]]]
         compare "Q_G(1.8 V) of $device ng=[dict get $switch ng]" pC 1e12 $direct $scaled 0.02
@@ -82,9 +87,7 @@ foreach {kind switch} $switches {
         lappend lines "print gds" .endc .end
 
         # Run the steps and scale the table
-        set folder [elver::ngspice::folder test_lut_fingers_conductance_$kind]
-        write_deck $folder $lines
-        set direct [dict get [elver::ngspice::values [elver::ngspice::run $folder deck.sp] gds $folder] gds]
+        set direct [direct_value conductance_$kind $lines gds]
         set table [elver::lut::load [file join $cases ${device}_0.45u.lut]]
         set scaled [elver::lut::value $table gds [dict replace $point vds 0 w [dict get $switch w]]]
         compare "g_ds at V_DS = 0 of $device ng=[dict get $switch ng]" S 1 $direct $scaled 0.02

@@ -200,9 +200,9 @@ proc elver::ngspice::values {output {names {}} {folder ""}} {
 #
 # A non-empty seed picks the mismatch model sections. The cell netlist is
 # included by its absolute path and is not checked here, so a missing
-# file fails in ngspice. The receiver switch comes from the stage design
-# point, as signoff takes it from the include of its configuration.
-proc elver::ngspice::bench_deck {bench cell {corner tt} {temp 27} {seed ""}} {
+# file fails in ngspice. Extra lines go where signoff puts the include of
+# its configuration's [spice] table.
+proc elver::ngspice::bench_deck {bench cell {corner tt} {temp 27} {seed ""} {extra {}}} {
     set channel [open $bench r]
     set lines [split [string trimright [read $channel]] \n]
     close $channel
@@ -219,8 +219,7 @@ proc elver::ngspice::bench_deck {bench cell {corner tt} {temp 27} {seed ""}} {
     if {$seed ne ""} {
         lappend deck ".option seed=$seed"
     }
-    set stage [file join $elver::stage::root designs receiver stage.tcl]
-    lappend deck ".temp $temp" ".param vdd=1.8" [elver::stage::spice_params $stage] ".include [file normalize $cell]"
+    lappend deck ".temp $temp" ".param vdd=1.8" {*}$extra ".include [file normalize $cell]"
     lappend deck {*}$body .end
     return "[join $deck \n]\n"
 }
