@@ -365,9 +365,13 @@ check lut_interrupted {
 # Each point lies between grid lines in every axis. Drain currents are
 # read at the drain source and g_m and g_ds are taken from them by
 # differences of 1 mV, so the table's opvars are checked by another route.
+# The edge point lies off centre between the tenth and eleventh grid
+# lines of V_DS and V_SB, where a string sort of the line numbers once
+# swapped the two neighbours.
 set points {
     weak     {corner tt temp 27 vgs 0.3537 vds 1.234 vsb 0.0437}
     forward  {corner tt temp 27 vgs 0.655 vds 0.925 vsb -0.025}
+    edge     {corner tt temp 27 vgs 0.713 vds 0.262 vsb -0.0215}
     hot      {corner ss temp 85 vgs 1.237 vds 0.333 vsb 0.25}
 }
 set fine [file join $scratch fine]
@@ -433,7 +437,7 @@ foreach device {sg13_hv_nmos sg13_hv_pmos} {
     }
 
     check lut_direct_run_$device {
-        set direct [dict merge [direct_points $device tt 27 {weak forward}] [direct_points $device ss 85 {hot}]]
+        set direct [dict merge [direct_points $device tt 27 {weak forward edge}] [direct_points $device ss 85 {hot}]]
         set table [elver::lut::load [file join $fine ${device}_0.45u.lut]]
     }
     foreach name [dict keys $points] {

@@ -844,10 +844,10 @@ proc elver::lut::value {table column point} {
     lassign [dict get $steps vsb] s0 s1 sf
     set count [llength [field $table vgs]]
     set bySource {}
-    foreach s [lsort -unique [list $s0 $s1]] {
+    foreach s [lsort -integer -unique [list $s0 $s1]] {
         set rows [dict get [Block $table $corner $temp [lindex [field $table vsb] $s]] $section]
         set byDrain {}
-        foreach d [lsort -unique [list $d0 $d1]] {
+        foreach d [lsort -integer -unique [list $d0 $d1]] {
             switch -- $section {
                 sweep  { set low [lindex $rows $d $position]; set high $low }
                 charge { set low [lindex $rows $g0 $position]; set high [lindex $rows $g1 $position] }
@@ -883,10 +883,10 @@ proc elver::lut::vgs {table point} {
     set vgs [field $table vgs]
     set count [llength $vgs]
     set bySource {}
-    foreach s [lsort -unique [list $s0 $s1]] {
+    foreach s [lsort -integer -unique [list $s0 $s1]] {
         set rows [dict get [Block $table $corner $temp [lindex [field $table vsb] $s]] points]
         set byDrain {}
-        foreach d [lsort -unique [list $d0 $d1]] {
+        foreach d [lsort -integer -unique [list $d0 $d1]] {
             set found ""
             for {set g 0} {$g < $count - 1} {incr g} {
                 set low [lindex $rows [expr {$d * $count + $g}] 1]
