@@ -11,7 +11,9 @@ GDS = build/gds/diode_comparator.gds
 NETLIST = build/netlist/diode_comparator.spice
 SWITCHES = build/netlist/stage.spice
 TABLES = build/lut/sg13_hv_nmos_0.45u.lut build/lut/sg13_hv_pmos_0.45u.lut
+PAIR_TABLE = build/lut/sg13_hv_pmos_2u.lut
 STAGE = -f0 125k -q 29 -rs 9.66 -vemf 261m -vrect 1.8
+COMP = -vrect 1.8 -iq 5u -trip 25m
 
 # Commands that apt installs, with their Debian package
 APT_TOOLS = tclsh:tcl rsync:rsync patch:patch gnuplot:gnuplot-nox
@@ -20,10 +22,10 @@ APT_TOOLS = tclsh:tcl rsync:rsync patch:patch gnuplot:gnuplot-nox
 # builds on PATH and a second copy from apt would differ from them.
 MACHINE_TOOLS = ngspice xschem magic netgen klayout signoff
 
-.PHONY: all deps netlist schematic layout stage views test signoff clean
+.PHONY: all deps netlist schematic layout stage comp views test signoff clean
 
 all: deps
-	$(MAKE) netlist layout stage
+	$(MAKE) netlist layout stage comp
 
 deps:
 	@packages=()
@@ -83,14 +85,24 @@ netlist:
 	test -s $(NETLIST) || { echo "netlist: scripts/netlist.tcl wrote no $(NETLIST)"; exit 1; }
 	test -s $(SWITCHES) || { echo "netlist: scripts/netlist.tcl wrote no $(SWITCHES)"; exit 1; }
 
-# Build the device tables that stage reads
+# Build the device tables that stage and comp read
 build/lut/%_0.45u.lut:
 	bin/elver-size lut -dev $* -l 0.45u
+
+build/lut/%_2u.lut:
+	bin/elver-size lut -dev $* -l 2u
 
 # Size the power stage into build/ and run its width sweep
 stage: $(TABLES)
 	rm -f build/receiver/stage.tcl
 	bin/elver-size stage $(STAGE) -o build/receiver/stage.tcl -check
+
+# Size the comparator into build/ at both hysteresis settings, each with
+# its trip check. The signed-off block is the 30 mV one.
+comp: $(TABLES) $(PAIR_TABLE)
+	rm -rf build/comp
+	bin/elver-size comp $(COMP) -hyst 30m -o build/comp/sizing.tcl -xschem build/comp/xschem -check
+	bin/elver-size comp $(COMP) -hyst 20m -o build/comp/hyst_20m/sizing.tcl -xschem build/comp/hyst_20m/xschem -check
 
 # Run by the sizing step only
 schematic:

@@ -58,7 +58,6 @@ check cli_no_command {
 # Stop each unbuilt command without writing
 set before [snapshot]
 foreach {command arguments} {
-    comp  {-vrect 1.8 -iq 5u -trip 25m -hyst 30m}
     sheet {comp}
 } {
     check cli_unbuilt_$command {

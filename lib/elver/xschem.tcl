@@ -3,7 +3,7 @@ package require Tcl 8.6
 
 namespace eval elver::xschem {
     variable cell diode_comparator
-    variable generator "tclsh scripts/netlist.tcl schematic"
+    variable generator "elver-size comp"
 
     # Map each model to its kit symbol and pin offsets, in pin order
     variable symbols {

@@ -21,15 +21,15 @@ You run the tool as `bin/elver-size COMMAND -option value ...`, and `bin/elver-s
 |---|---|---|---|
 | `lut` | `elver-size lut -dev sg13_hv_pmos -l 0.45u` | `build/lut/DEVICE_L.lut`, and with `-plot` two PNG plots of each table | built |
 | `stage` | `elver-size stage -f0 125k -q 29 -rs 9.66 -vemf 261m -vrect 1.8` | report on stdout, `designs/receiver/stage.tcl`, and with `-check` the width sweep of the receiver | built |
-| `comp` | `elver-size comp -vrect 1.8 -iq 5u -trip 25m -hyst 30m` | `designs/diode_comparator/sizing.tcl`, schematics, testbenches | not built yet |
+| `comp` | `elver-size comp -vrect 1.8 -iq 5u -trip 25m -hyst 30m` | report on stdout, `designs/diode_comparator/sizing.tcl`, the xschem schematic and symbol, and with `-check` the trip bench on the schematic | built |
 | `sheet` | `elver-size sheet comp` | `designs/diode_comparator/cace/diode_comparator.yaml` | not built yet |
 
-A command that is not built yet prints one line on stderr, writes nothing and exits with status 2. Until `comp` is built, the comparator is sized by hand in `designs/diode_comparator/sizing.tcl`. `stage` reads the tables of both devices at 0.45 um from `build/lut/`, so run `lut` for both first (`make stage` does). The device tables and the power stage, with their options, accuracy and run time, are described in `doc/user_guide.rst`.
+A command that is not built yet prints one line on stderr, writes nothing and exits with status 2. `stage` reads the tables of both devices at 0.45 um from `build/lut/`, and `comp` reads those and the `sg13_hv_pmos` table at the pair's length of 2 um, so run `lut` for them first (`make stage` and `make comp` do). `comp` also reads the stage design point for the GATE load, and `stage` reads the enabled current `iq` of the comparator's sizing. The device tables, the power stage and the comparator, with their options, accuracy and run time, are described in `doc/user_guide.rst`.
 
 | Exit status | Meaning |
 |---|---|
 | 0 | the command finished |
-| 1 | a simulation failed, and the message names its run folder, or the width sweep of `stage -check` failed |
+| 1 | a simulation failed, and the message names its run folder, or the width sweep of `stage -check` or the trip check of `comp -check` failed |
 | 2 | a missing value, a garbled number, an unknown option or command, a device that the kit does not have, or a length below the device minimum (0.45 um for both hv devices), and nothing is written |
 
 Every ngspice run has its own folder, `build/runs/NAME`, which holds the deck, a copy of the kit's `.spiceinit` and the output in `ngspice.out`. ngspice is run there with `PDK=ihp-sg13g2` and one thread. A run fails on a non-zero exit or on any line of output that begins with `Error`.
@@ -38,12 +38,13 @@ Every ngspice run has its own folder, `build/runs/NAME`, which holds the deck, a
 
 | Target | What it does |
 |---|---|
-| `make` | `make deps`, then `make netlist`, `make layout` and `make stage` |
+| `make` | `make deps`, then `make netlist`, `make layout`, `make stage` and `make comp` |
 | `make deps` | installs missing Debian packages and checks the EDA tools and the kit |
 | `make netlist` | rebuilds the schematic and symbol from the sizing in `build/xschem/` and netlists them with xschem into `build/netlist/diode_comparator.spice`, and writes the receiver switches of `designs/receiver/stage.tcl` as SPICE parameters into `build/netlist/stage.spice` for the testbenches |
-| `make schematic` | writes the xschem schematic and symbol (run by the sizing step) |
+| `make schematic` | writes the committed xschem schematic and symbol from the committed sizing, as `comp` does |
 | `make layout` | runs the Magic layout script and writes `build/gds/diode_comparator.gds` and `build/lef/diode_comparator.lef` |
 | `make stage` | builds the tables of both devices at 0.45 um if they are missing, writes the default stage design point to `build/receiver/stage.tcl` and runs its width sweep (`-check`) |
+| `make comp` | builds the `sg13_hv_pmos` table at 2 um if it is missing, sizes the comparator at `-hyst 30m` into `build/comp/sizing.tcl` (the signed-off point) and at `-hyst 20m` into `build/comp/hyst_20m/`, each with its trip check (`-check`) |
 | `make views` | copies the rebuilt schematic, symbol and LEF over the committed ones, after a change of sizing or layout |
 | `make test` | `tclsh tests/run.tcl` |
 | `make signoff` | `signoff run signoff/diode_comparator.toml` |
@@ -79,4 +80,4 @@ The last line of the run is the verdict. Only `SIGNOFF PASS` means the block is 
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages that are missing, creates the xschem folder in `HOME` (which may be empty), and runs `make deps`, `make netlist`, `make layout`, `make stage` and `make test`. It then runs `signoff run signoff/diode_comparator.toml` whole, prints `signoff/pending` and the wall time of each step, and fails when any step or signoff exits non-zero.
+`.ci/run` installs the Debian packages that are missing, creates the xschem folder in `HOME` (which may be empty), and runs `make deps`, `make netlist`, `make layout`, `make stage`, `make comp` and `make test`. It then runs `signoff run signoff/diode_comparator.toml` whole, prints `signoff/pending` and the wall time of each step, and fails when any step or signoff exits non-zero.
