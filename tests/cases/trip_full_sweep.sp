@@ -7,7 +7,17 @@ Xswitch vsw gate vrect vrect sg13_hv_pmos w={switch_p_w} l={switch_p_l} ng={swit
 
 * guide the operating point as the trip bench does, so only the stepping differs
 .nodeset v(xdut.pg)=0.9 v(xdut.nb)=0.7 v(xdut.x)=0.75 v(xdut.e)=0.75 v(xdut.g)=1.1 v(xdut.su)=0.3
+
+* Guide the mirror input M and COMP as well. Without them, four mismatch
+* samples of the block sized by comp (at ss, sf and ff, -40 C) started the
+* upward walk from a nonphysical point.
+.nodeset v(xdut.m)=1.0 v(xdut.comp)=0
 .option noopiter
+
+* Allow 200 Newton steps at each DC sweep point before ngspice falls back to
+* stepping from scratch. With the default 50, one mismatch sample of the
+* extracted block at ff, -40 C left the walk for a nonphysical point.
+.option itl2=200
 
 .control
 set num_threads=1
