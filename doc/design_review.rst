@@ -9,18 +9,22 @@ V_RECT. This page lists the findings of *Design review of the architecture*,
 each with its fix as carried into *elver-size architecture*, and the check
 that measures it in this project.
 
-Checks in the first cut
------------------------
+Checks of the sized block
+-------------------------
 
-In this first cut the comparator is sized by hand in
-``designs/diode_comparator/sizing.tcl``. The xschem schematic is written from
-that sizing and the layout is drawn by a Magic Tcl script.
-``signoff run signoff/diode_comparator.toml`` runs three testbenches:
+The comparator is sized by ``elver-size comp`` into
+``designs/diode_comparator/sizing.tcl``. The xschem schematic and symbol are
+written from that sizing and the layout is drawn by a Magic Tcl script.
+``signoff run signoff/diode_comparator.toml`` runs five testbenches:
 
 * supply, with ``abstol=1e-15`` and ``iq_disabled_na`` listed in ``as_printed``
 * delay, with GATE loaded by the receiver's PMOS switch at the stage design
   point (830 um in 83 fingers)
 * trip, two DC sweeps of VSW, up and then down, in 0.1 mV steps
+* release, the falling trip found by the downward sweep and then VSW falling
+  through it at 0.1 mV/ns
+* wake, the rising trip found by the upward sweep and then a bisection on the
+  delay from EN to a VSW step
 
 Where GATE never releases on the downward sweep, the trip testbench prints the
 rising trip minus the lower end of the sweep as a bound on the hysteresis. It
@@ -29,11 +33,10 @@ also prints the falling trip as ``trip_fall_mv``.
 The following parts are not built yet. Each of them stands in
 ``signoff/pending`` with its reason:
 
-* the commands ``comp`` and ``sheet``
-* the receiver, receiver_low, threshold, release and wake testbenches
-* the planted faults
+* the command ``sheet``
+* the receiver, receiver_low and threshold testbenches
+* the two layout faults and the project's layout check
 * the Verilog-A model and the datasheet
-* the test that compares the trip testbench with a 300 us ramp
 
 When one of these parts is built, you move its entry in the tables below from
 "not built yet" to the check that now runs.
@@ -69,9 +72,15 @@ at tt, unless a corner is given.
        ``lut_direct_*_forward`` of ``tests/test_lut.tcl`` compare the table
        at V_SB = −25 mV, between grid lines in V_GS and V_DS, with direct
        operating points of both devices (I_D within 2%, V_GS for a given
-       current within 1 mV). ``comp -check`` is not built yet. The trip
-       testbench measures the hand-sized block directly, so no table value
-       enters a signed-off figure.
+       current within 1 mV). The case ``lut_direct_*_edge`` does the same at
+       V_SB = −21.5 mV, off centre between grid lines, where a string sort
+       of the line numbers once blended the two neighbours the wrong way.
+       ``comp`` solves both trips with MP1's forward V_SB, and ``comp
+       -check`` in ``make comp`` compares the rising trip with the trip
+       testbench on the schematic at tt: 24.99 mV predicted against
+       24.30 mV simulated at ``-hyst 30m``, and 25.02 against 24.30 mV at
+       ``-hyst 20m`` (commit da8a398). The cases ``comp_trip_floor_*`` hold
+       the solver to U_T·ln 2 deep in weak inversion within 1 mV.
    * - DR-2
      - major
      - Ideal gate sources hide the gate-drive loss
@@ -120,9 +129,14 @@ at tt, unless a corner is given.
        delay row of the project (at most 100 ns on a 0.1 mV/ns falling ramp)
        keeps the release fast.
      - The trip testbench in the signoff run prints ``trip_fall_mv``, held
-       below 0 mV by the rows described under the second table. Not built
-       yet: the release testbench (``delay_off_ns``), the ``comp`` warning
-       test and the receiver study of efficiency against hysteresis.
+       below 0 mV by the rows described under the second table. ``comp``
+       warns at ``-hyst 20m`` that the falling trip is positive (+5.64 mV at
+       ff, 85 °C, in ``make comp``), and the case
+       ``comp_warns_positive_fall`` tests the warning. The release testbench
+       measures ``delay_off_ns`` at 342 to 513 ns after extraction (signoff
+       run at commit da8a398), so the turn-off row is unmet and stands in
+       ``signoff/pending``. Not built yet: the receiver study of efficiency
+       against hysteresis.
    * - DR-4
      - major
      - A ramped trip testbench is not quasi-static
@@ -140,8 +154,13 @@ at tt, unless a corner is given.
        mismatch rows inside the CI budget.
      - The trip testbench in the signoff run. ``bench_trip_schematic_seed1``
        to ``seed3`` compare it with a plain 0.1 mV sweep at tt (equal to
-       0.0 mV). The comparison with one 300 us ramp at tt, within 0.5 mV,
-       is not built yet and stands in ``signoff/pending``.
+       0.0 mV). ``trip_ramp_tt`` compares it with one 300 us ramp each way
+       at tt on the schematic. The ramp reads the rising trip 0.46 mV high
+       and the falling trip 0.80 mV low, so the case is a listed miss and
+       the row stands in ``signoff/pending``. On the hand-sized first cut
+       the falling-trip gap fell to 0.64, 0.36 and 0.19 mV with ramps of
+       600, 1200 and 2400 us each way, so 300 us is not yet quasi-static
+       for the falling trip.
    * - DR-5
      - major
      - Mismatch rows were sampled only at tt
@@ -185,8 +204,11 @@ at tt, unless a corner is given.
      - Wake-up is the shortest delay from EN to a VSW step at which a step to
        the settled rising trip + 5 mV pulls GATE low within 60 ns and a step
        to the settled rising trip − 5 mV does not. The limit is 1 us.
-     - Not built yet. The wake testbench (``wake_ns``) will measure it and
-       stands in ``signoff/pending``.
+     - The wake testbench (``wake_ns``) in the signoff run. It reads its
+       8 us bound at every corner, because a step 5 mV above the settled
+       trip takes 255 to 372 ns to pull GATE low on the schematic even with
+       the bias settled, far past the 60 ns window. The row stands in
+       ``signoff/pending``.
    * - DR-8
      - minor
      - The disabled current reads femtoamps at the cold corners
@@ -210,8 +232,10 @@ at tt, unless a corner is given.
        as a bound on the hysteresis. The bound exceeds 80 mV and fails the
        40 mV limit.
      - The trip testbench in the signoff run prints the bound. The planted
-       fault with M_HYST doubled, which exercises this path, is not built yet
-       and stands in ``signoff/pending``.
+       fault ``hysteresis_doubled`` writes M_HYST at twice its width into
+       the sizing, and signoff catches it by ``spec:hysteresis`` with a
+       bound of 100.4 to 107.2 mV at the nine corners (signoff run at
+       commit da8a398).
    * - DR-10
      - minor
      - The 50 mV threshold stretch row is out of reach as planned
@@ -226,11 +250,11 @@ at tt, unless a corner is given.
        switches sized for low EMF. If none reaches 50 mV, the row is recorded
        as out of reach with this analysis and the three attempts. It is a
        stretch row and gates nothing.
-     - ``stage`` reports 48.5 mV by eq. (9), 51.2 mV with conduction and
-       53.5 mV with body diodes for 10 ns at the default point, with
-       1.02 uW of bias from the hand sizing's enabled current of 2.12 uA
-       (``make stage`` at commit c4e3248). The threshold testbench (tt only)
-       is not built yet and stands in ``signoff/pending``.
+     - ``stage`` reports 52.05 mV by eq. (9), 55.02 mV with conduction and
+       57.28 mV with body diodes for 10 ns at the default point, with
+       1.83 uW of bias from the enabled current of 3.793 uA that ``comp``
+       predicts at tt (``stage`` at commit da8a398). The threshold testbench
+       (tt only) is not built yet and stands in ``signoff/pending``.
 
 Cases from a second review of the plan
 --------------------------------------

@@ -262,8 +262,10 @@ missing or garbled value, a frequency, Q, ESR, EMF or V_RECT that is zero or
 negative, a V_RECT above 1.8 V, a missing table or a comparator design point
 without ``iq`` when ``-pbias`` is not given.
 
-The report at the default point, from ``make stage`` at commit c4e3248 on the
-full tables, is below.
+The report at the default point, from ``make stage`` on the full tables, is
+below. The rows up to E_GD are from commit c4e3248. The last four are from
+commit da8a398, where the comparator sized by ``comp`` predicts an enabled
+current of 3.793 uA at tt.
 
 ==============  ==============  ================================================
 Figure          Value           Basis
@@ -286,10 +288,10 @@ P_C PMOS        1.16 uW         both switches at W_P
 P_GD PMOS       1.16 uW         both switches at W_P
 P_RS            13.61 uW        coil ESR
 E_GD            34.59 pJ        four drawn gates a period
-P_BIAS          1.019 uW        2 × 2.12 uA for 1 us + τ_DE, at the eq. (9) threshold
-v_EMF(MIN)      48.49 mV        eq. (9)
-v_EMF(MIN)      51.24 mV        with conduction
-v_EMF(MIN)      53.49 mV        and body diodes for 10 ns at 0.5 V
+P_BIAS          1.833 uW        2 × 3.793 uA for 1 us + τ_DE, at the eq. (9) threshold
+v_EMF(MIN)      52.05 mV        eq. (9)
+v_EMF(MIN)      55.02 mV        with conduction
+v_EMF(MIN)      57.28 mV        and body diodes for 10 ns at 0.5 V
 ==============  ==============  ================================================
 
 The design point file holds the inputs, the coil figures, the optimum widths
@@ -363,3 +365,187 @@ point.
 840 um PMOS reads 1.044 of it. The 2000 um NMOS reads 0.924, because of the
 finger effect described under the tables, and an ideal pulse source on the
 same gate reads 0.154.
+Comparator
+----------
+
+The diode-switch comparator senses VSW against VRECT and pulls GATE low to
+turn on the receiver's PMOS switch M_P. ``elver-size comp`` sizes every device
+of the block from the device tables, the kit's mismatch parameters and the
+stage design point, and writes the sizing, the xschem schematic and the
+symbol::
+
+    bin/elver-size comp -vrect 1.8 -iq 5u -trip 25m -hyst 30m
+
+The input pair MP1 and MP2 shares one n-well at VRECT and has its gates
+joined at G. MP2 is diode connected and carries i_P2 from the sink MB. MPB
+feeds the same current into the diode MN2, and MN1, twice MN2, sinks 2·i_P2
+from COMP. The asserted output switches M_HYST onto MN2's input, so MN1 then
+sinks 2·(i_P2 − i_HYST) and COMP falls back only at a lower VSW. Both trips
+follow eq. (12) of the capacitor-free receiver paper in its general form,
+and ``comp`` solves them on the ``sg13_hv_pmos`` table at the pair's length,
+with MP1's source above the shared well (a forward V_SB of a few tens of
+millivolts) and MP1's drain at COMP = 0.9 V. Deep in weak inversion the
+rising trip falls to U_T·ln 2 (17.9 mV at 27 °C) whatever the size, so a
+25 mV trip needs moderate inversion.
+
+The sizing runs in this order:
+
+1. The CTAT current I_0 = V_EB/R_CTAT is found at each of the nine sign-off
+   corners by a short ngspice run of the pnpMPA and the rppd resistor, with
+   the amplifier replaced by a source that holds the resistor at V_EB. The
+   resistor gets the fewest 0.5 um × 60 um segments for which the predicted
+   enabled current stays at or below ``-iq`` at every corner.
+2. The bias branches are fixed shares of I_0 (below), each drawn at 0.8 uA
+   for each square of W/L (0.1 uA for each micrometre of width at 8 um).
+3. The pair's width is found by bisection for the rising trip at tt, 27 °C,
+   and drawn in four equal fingers each.
+4. M_HYST is sized for a falling trip ``-hyst`` below the rising one at tt.
+5. The trips' sigmas are predicted at every corner from the kit's mismatch
+   parameters. Each mirror device adds g_m/I_D times its V_th sigma plus its
+   current-factor sigma, weighted by the change of each trip with that
+   current, and the pair adds its V_th sigmas directly. g_m/I_D of each
+   long device is read at its own current for each square of W/L, the
+   NMOS from the 0.45 um table. The NMOS devices on
+   NB are lengthened from 8 um to 16 um, at constant W/L, until the falling
+   trip's mean + 3 sigma is −3 mV or lower at every corner, or the longest
+   is reached.
+6. The driver's last inverter moves Q_G of M_P (``qg_p`` of the stage
+   design point) in ``-tedge`` with its current at V_DS = V_RECT/2, the
+   first inverter is held at 0.5 um because COMP carries only the release
+   current, and the middle one is their geometric mean. Each PMOS is wider
+   than its NMOS by their ratio of currents.
+7. The nulling resistor R_C is 1/g_m of MR.
+
+=========  ============  =====================================================
+Branch     Share of I_0  Device
+=========  ============  =====================================================
+MR         1             the CTAT current through R_CTAT
+MQ         0.5           the pnp, whose V_EB sets I_0
+MPN, MNB   0.5           the NB reference
+MPB        0.75          the mirror input MN2
+MB         0.75          i_P2 through MP2
+MTAIL      0.25          the amplifier's tail
+MSU2       1             the start-up branch
+MN1        1.5           COMP's sink, which MP1 feeds only once asserted
+=========  ============  =====================================================
+
+MN1 and MN2 are kept at 8 um. The channel that forms in MN1 as M rises at
+enable draws its charge from COMP, which nothing holds at that moment. A
+16 um mirror lifted COMP past the driver's threshold and pulled GATE low for
+about 40 ns after EN rose, and at 8 um COMP peaks at 0.55 V at tt.
+
+The enable logic, the amplifier pair and its load, the start-up devices
+other than MSU2, the disable switches, the hysteresis switch M_H, C_C and the
+pnp are fixed sizes, which the command writes unchanged.
+
+=============  ========================================  ==============================================
+Option         Default                                   Meaning
+=============  ========================================  ==============================================
+``-vrect``     (required)                                supply and reference, at most 1.8 V
+``-iq``        (required)                                enabled current to hold at every corner
+``-trip``      (required)                                rising trip at tt, 27 °C, below 80 mV
+``-hyst``      (required)                                hysteresis at tt, 27 °C
+``-lpair``     ``2u``                                    length of the pair, which needs its table
+``-tedge``     ``4n``                                    GATE edge at tt with M_P as its load
+``-lut``       ``build/lut``                             folder of the device tables
+``-stage``     ``designs/receiver/stage.tcl``            stage design point, for the GATE load
+``-o``         ``designs/diode_comparator/sizing.tcl``   sizing file
+``-xschem``    ``designs/diode_comparator/xschem``       folder of the schematic and symbol
+``-jobs``      number of cores                           ngspice processes at once
+``-check``     off                                       also run the trip bench on the schematic
+=============  ========================================  ==============================================
+
+The command exits with status 2, and writes nothing, on a missing or garbled
+value, a V_RECT above 1.8 V, a trip outside the trip bench's sweep of 80 mV,
+a pair length with no table, a missing stage design point, a rising trip
+below the weak-inversion floor, a hysteresis that puts the falling trip below
+−80 mV, and a hysteresis that needs i_HYST at or above i_P2. It warns when
+the predicted falling trip is positive at any corner, because M_P is then
+released while the coil current still flows forward, when the falling trip's
+mean + 3 sigma is above −3 mV, and when the hysteresis exceeds 37 mV.
+
+The report at the signed-off point, from ``make comp`` at commit da8a398, is
+below. ``sig`` is the predicted sigma of each trip from mismatch,
+``fall+3s`` the falling trip's mean + 3 sigma, ``i_COMP`` the release
+current 2·(i_P2 − i_HYST) that slews COMP, and ``i_L`` the coil current at
+which M_P is released, the falling trip over R_P of the drawn switch.
+
+==========  ============  ====================================================
+Figure      Value         Basis
+==========  ============  ====================================================
+I_0         702.9 nA      V_EB / R_CTAT at tt, 27 °C
+R_CTAT      1.01 MΩ       33 rppd segments
+i_P2        527.2 nA      MB, 0.75 I_0
+i_HYST      299.9 nA      M_HYST, for 30 mV of hysteresis at tt
+W_pair      26.22 um      MP1 and MP2 each, L = 2 um, four fingers
+L_NB        16 um         the NMOS devices on NB
+R_C         51.01 kΩ      two segments, 1/g_m of MR
+GATE load   2.58 pC       Q_G of M_P at the stage design point
+I3N, I3P    4.045, 14.44  um, for a 4 ns GATE edge at tt
+==========  ============  ====================================================
+
+========  ======  =====  =======  ======  =======  ======  =======  =======  ========  ======
+Corner    I_0     iq     rise     sig     fall     sig     hyst     fall+3s  i_COMP    i_L
+          uA      uA     mV       mV      mV       mV      mV       mV       nA        mA
+========  ======  =====  =======  ======  =======  ======  =======  =======  ========  ======
+tt        0.703   3.793  24.99    1.28    −5.02    1.54    30.01    −0.39    454.0     −0.463
+ss_cold   0.748   4.037  21.28    1.24    −4.20    1.46    25.48    +0.18    483.2     −0.377
+ss_hot    0.536   2.892  27.37    1.30    −5.61    1.61    32.99    −0.78    346.1     −0.405
+ff_cold   0.919   4.960  22.13    1.25    −4.32    1.46    26.45    +0.06    593.7     −0.525
+ff_hot    0.659   3.555  28.08    1.30    −5.79    1.59    33.87    −1.01    425.6     −0.553
+sf_cold   0.825   4.454  21.58    1.25    −4.24    1.46    25.82    +0.14    533.1     −0.480
+sf_hot    0.592   3.191  27.61    1.29    −5.69    1.60    33.30    −0.90    382.0     −0.509
+fs_cold   0.825   4.454  21.75    1.26    −4.28    1.48    26.02    +0.16    533.1     −0.415
+fs_hot    0.592   3.191  27.79    1.30    −5.70    1.61    33.48    −0.87    382.0     −0.442
+========  ======  =====  =======  ======  =======  ======  =======  =======  ========  ======
+
+At this point the −3 mV aim for the falling trip's window is out of reach.
+The falling trip is set by ``-trip`` and ``-hyst`` to −5 mV at tt and moves
+to −4.2 mV at the cold corners, and the pair alone spreads it by 0.88 mV
+(one sigma), so the command takes the longest NB group and warns. The
+sizing file holds the design point, the predicted ``iq`` at tt (which
+``stage`` takes for the bias power), the enabled current at the worst
+corner, I_0, i_P2, i_HYST and both trips at tt, and then every device. Its
+first line names the command that wrote it.
+
+Trip check
+~~~~~~~~~~
+
+``-check`` netlists the schematic that was just written with xschem and runs
+the signoff trip testbench on it at tt, 27 °C, with GATE loaded by M_P of the
+stage design point. It fails, with exit status 1, when the simulated rising
+trip is more than 10 mV from the prediction. ``make comp`` runs it at both
+hysteresis settings:
+
+==========  ========  ==============  ==============  ===========
+``-hyst``   Trip      Predicted (mV)  Simulated (mV)  Difference
+==========  ========  ==============  ==============  ===========
+30m         rising    24.99           24.30           −0.69 mV
+30m         falling   −5.02           −4.80           +0.22 mV
+20m         rising    25.02           24.30           −0.72 mV
+20m         falling   +5.02           +5.00           −0.02 mV
+==========  ========  ==============  ==============  ===========
+
+At ``-hyst 20m`` the falling trip is predicted positive at every corner,
+from +4.24 mV at ss, −40 °C to +5.64 mV at ff, 85 °C, and the command warns. ``make comp`` takes 30 s on two cores
+(``taskset -c 0,1``) for both sizings with their checks, and the 2 um table
+that it builds first takes about as long again.
+
+Against the signoff run
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The signoff run of commit da8a398 measures the extracted block at every
+corner, with 40 mismatch samples at each for the trip rows. Against it:
+
+* The enabled current is 0.2% to 1.9% above the prediction (3.837 against
+  3.793 uA at tt, 5.052 against 4.960 uA at ff, −40 °C), so the block draws
+  5.05 uA at its worst corner where ``-iq`` asked for 5 uA.
+* The rising trip is 0.8 to 1.1 mV below the prediction at every corner
+  (24.1 against 24.99 mV at tt, 20.4 against 21.28 mV at ss, −40 °C).
+* The falling trip is within 0.7 mV of the prediction (−4.4 against
+  −4.20 mV at ss, −40 °C, and −5.0 against −4.32 mV at ff, −40 °C).
+* The sigmas are predicted 15% to 25% high. The rising trip's sigma is
+  1.03 to 1.08 mV against 1.24 to 1.30 mV, and the falling trip's 1.31 to
+  1.44 mV against 1.46 to 1.61 mV. The pair's own term, 0.88 mV, already
+  exceeds the measured rising sigma at some corners, so the prediction is
+  kept as a conservative bound.
