@@ -384,3 +384,10 @@ check cli_write_file {
     close $channel
     expect_equal [glob -nocomplain [file join [file dirname $path] *.tmp*]] ""
 }
+
+# Rebuild a command line without its flags and file options
+check cli_command_line {
+    expect_equal [elver::cli::command_line comp {-vrect 1.8 -check -o x.tcl -iq 5u -jobs 2} {-o -jobs}] \
+        "elver-size comp -vrect 1.8 -iq 5u"
+    expect_equal [elver::cli::command_line stage {} {-o}] "elver-size stage"
+}

@@ -177,3 +177,22 @@ proc elver::cli::write_with {path script} {
 proc elver::cli::write_file {path text} {
     return [write_with $path [list apply {{text channel} {puts -nonewline $channel $text}} $text]]
 }
+
+# Rebuild the command line that reproduces a design file
+#
+# Flags and the options that only choose files or workers are left out, so
+# the line is the same wherever the file is written.
+proc elver::cli::command_line {command arguments dropped} {
+    set words [list elver-size $command]
+    for {set index 0} {$index < [llength $arguments]} {incr index} {
+        set option [lindex $arguments $index]
+        if {$option eq "-check"} {
+            continue
+        }
+        set value [lindex $arguments [incr index]]
+        if {$option ni $dropped} {
+            lappend words $option $value
+        }
+    }
+    return [join $words " "]
+}

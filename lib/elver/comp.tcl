@@ -893,22 +893,6 @@ proc elver::comp::sizing_text {command inputs design} {
     return "[join $lines \n]\n"
 }
 
-# Rebuild the command line that reproduces a sizing
-proc elver::comp::Command {arguments} {
-    set words {elver-size comp}
-    for {set index 0} {$index < [llength $arguments]} {incr index} {
-        set option [lindex $arguments $index]
-        if {$option eq "-check"} {
-            continue
-        }
-        set value [lindex $arguments [incr index]]
-        if {$option ni {-o -xschem -jobs -lut -stage}} {
-            lappend words $option $value
-        }
-    }
-    return [join $words " "]
-}
-
 # Release current of the coil at each corner, the falling trip over R_P
 proc elver::comp::release_currents {design tables switch vrect} {
     variable corners
@@ -938,7 +922,7 @@ proc elver::comp::main {args} {
     }
 
     # Write the sizing, then the schematic and symbol from it
-    set command [Command $args]
+    set command [elver::cli::command_line comp $args {-o -xschem -jobs -lut -stage}]
     set text [sizing_text $command $inputs $design]
     set path [elver::cli::write_file [dict get $inputs o] $text]
     puts "comp: wrote $path"

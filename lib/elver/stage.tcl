@@ -296,22 +296,6 @@ proc elver::stage::design_text {command inputs design} {
     return "[join $lines \n]\n"
 }
 
-# Rebuild the command line that reproduces a design point
-proc elver::stage::Command {arguments} {
-    set words {elver-size stage}
-    for {set index 0} {$index < [llength $arguments]} {incr index} {
-        set option [lindex $arguments $index]
-        if {$option eq "-check"} {
-            continue
-        }
-        set value [lindex $arguments [incr index]]
-        if {$option ni {-o -jobs}} {
-            lappend words $option $value
-        }
-    }
-    return [join $words " "]
-}
-
 # Read the switch of a stage design point as SPICE parameters
 proc elver::stage::spice_params {path} {
     if {[catch {elver::sizing::read $path} sizing]} {
@@ -346,7 +330,7 @@ proc elver::stage::main {args} {
         dict set thresholds bias_from "2 x [elver::units::format [dict get $inputs iq]]A enabled for [elver::units::format [dict get $inputs twake]]s + tau_DE, at the eq. (9) threshold"
     }
 
-    set command [Command $args]
+    set command [elver::cli::command_line stage $args {-o -jobs}]
     puts "stage: tables at [dict get $inputs corner], [elver::units::format [dict get $inputs temp]] C, L = [format %.6g [expr {[dict get $inputs length] * 1e6}]] um"
     puts [report $inputs $design $thresholds]
     set path [elver::cli::write_file [dict get $inputs o] [design_text $command $inputs $design]]
