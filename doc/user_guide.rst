@@ -414,7 +414,8 @@ The sizing runs in this order:
    first inverter is held at 0.5 um because COMP carries only the release
    current, and the middle one is their geometric mean. Each PMOS is wider
    than its NMOS by their ratio of currents.
-7. The nulling resistor R_C is 1/g_m of MR.
+7. The nulling resistor R_C is 1/g_m of MR, with g_m/I_D at its
+   weak-inversion limit.
 
 =========  ============  =====================================================
 Branch     Share of I_0  Device

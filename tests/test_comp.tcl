@@ -65,6 +65,10 @@ foreach {name values pattern} {
     } $pattern
 }
 
+check_error comp_worst_bad_sense {
+    elver::comp::worst {a {x 1}} x most
+} "sense must be max or min, not 'most'"
+
 # Judge the trip check just inside and just past 10 mV, in both senses
 foreach {name predicted simulated pass} {
     inside_high 25.0 34.99 1

@@ -122,7 +122,7 @@ namespace eval elver::comp {
     # the mirror input and MB sinks i_P2, both 0.75 I_0.
     variable branch {MQ 0.5 MPN 0.5 MPB 0.75 MB 0.75 MTAIL 0.25 MSU2 1.0}
 
-    # Current density of the long bias devices at their drawn length
+    # Current for each metre of width of the long bias devices at 8 um
     variable density_p 0.1
     variable density_n 0.1
     variable bias_l 8e-6
@@ -306,7 +306,7 @@ proc elver::comp::currents {devices i0} {
     set width [lmap name {MR MQ MPN MPB MNB MB MTAIL MSU2 MHY} {dict get $devices $name w}]
     lassign $width mr mq mpn mpb mnb mb mtail msu2 mhy
     set result [dict create i0 $i0]
-    dict set result iq_branch [expr {$i0 * $mq / $mr}]
+    dict set result imq [expr {$i0 * $mq / $mr}]
     dict set result impn [expr {$i0 * $mpn / $mr}]
     dict set result impb [expr {$i0 * $mpb / $mr}]
     set imnb [dict get $result impn]
@@ -315,7 +315,7 @@ proc elver::comp::currents {devices i0} {
     dict set result istart [expr {$imnb * $msu2 / $mnb}]
     dict set result ihyst [expr {$imnb * $mhy / $mnb}]
     dict with result {
-        set released [expr {$i0 + $iq_branch + $impn + $impb + $ip2 + $itail + $istart}]
+        set released [expr {$i0 + $imq + $impn + $impb + $ip2 + $itail + $istart}]
         set release [expr {2 * ($impb - $ihyst)}]
     }
     dict set result irelease $release
@@ -377,10 +377,13 @@ proc elver::comp::ctat_currents {segments ratio jobs} {
     return $result
 }
 
-# Pick the corner with the greatest value of a key
+# Pick the corner with the greatest value of a key, or with min the least
 #
 # Ties go to the first corner given.
 proc elver::comp::worst {values key {sense max}} {
+    if {$sense ni {max min}} {
+        error "sense must be max or min, not '$sense'"
+    }
     set best ""
     dict for {name figures} $values {
         if {![dict exists $figures $key]} {
@@ -477,13 +480,17 @@ proc elver::comp::pair_width {table point current1 current2 target level} {
 # MP1 current at which the falling trip is reached
 #
 # The current is bisected in log I between a thousandth and four times
-# i_P2. A trip below the solver's range counts as below the target.
+# i_P2. A current so small that the trip falls below the solver's range, or
+# below the table's currents, counts as below the target.
 proc elver::comp::fall_current {table point width current2 target level} {
     set low [expr {$current2 * 1e-3}]
     set high [expr {$current2 * 4}]
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {sqrt($low * $high)}]
         if {[catch {trip $table $point $width $middle $current2 $level} found]} {
+            if {![string match "the trip lies outside*" $found] && ![string match "drain current * is outside the table*" $found]} {
+                error $found
+            }
             set found -1.0
         }
         if {$found > $target} {
@@ -536,12 +543,11 @@ proc elver::comp::bias_gm_id {table point size current} {
 # Trips and their sigmas at one corner
 #
 # Each mirror device adds a current error of g_m/I_D times its sigma of
-# V_th, plus its current-factor sigma. The trips are solved again with each error alone to find their
-# weights. The pair adds its V_th sigmas directly.
+# V_th, plus its current-factor sigma. The trips are solved again with each
+# error alone to find their weights. The pair adds its V_th sigmas directly.
 proc elver::comp::corner_trips {tables point devices flow mismatch width level} {
     set pair [dict get $tables pair]
     dict with flow {}
-    set base [dict create]
     set errors {MN1 0 MN2 0 MPB 0 MPN 0 MB 0 MNB 0 MHY 0}
 
     set solve {{errors asserted} {
@@ -688,10 +694,11 @@ proc elver::comp::design {inputs tables switch mismatch} {
     set level [expr {$comp_level * [dict get $inputs vrect] / 1.8}]
     set point {corner tt temp 27}
     set pair [dict get $tables pair]
-    set jobs [dict get $inputs jobs]
     set target [dict get $inputs iq]
 
-    # Guess the resistor from the branch ratios and a hysteresis share of 0.4
+    # Guess the resistor from the branch ratios, a hysteresis share of 0.4,
+    # V_EB near 0.7 V, rppd at 260 ohm a square and the worst corner at 1.35
+    # times tt
     set ratio [expr {1 + [dict get $branch MQ] + [dict get $branch MPN] + [dict get $branch MPB] \
         + [dict get $branch MB] + [dict get $branch MTAIL] + [dict get $branch MSU2] \
         + 2 * ([dict get $branch MPB] - 0.4)}]
@@ -722,7 +729,8 @@ proc elver::comp::design {inputs tables switch mismatch} {
     }
     dict with core {}
 
-    # Lengthen the NMOS mirror group until the falling trip's window meets its aim
+    # Lengthen the NB group until the falling trip's window meets its aim,
+    # or take the longest
     foreach length $nb_lengths {
         set trial [hysteresis_device [bias_devices $i0 $length] $ihyst $impn]
         set corners_predicted [predict $tables $trial $currents $mismatch $width $level]
@@ -739,7 +747,8 @@ proc elver::comp::design {inputs tables switch mismatch} {
     dict set devices MP1 [dict create w $width l [elver::lut::field $pair l] ng $pair_fingers]
     dict set devices MP2 [dict get $devices MP1]
 
-    # Size the driver, the nulling resistor and the fixed devices
+    # Size the driver, and the nulling resistor for g_m of MR at its
+    # weak-inversion limit
     set driver [driver_devices $tables [dict get $switch qg] [dict get $inputs vrect] [dict get $inputs tedge]]
     set devices [dict merge $devices [dict get $driver devices]]
     set rseg [expr {[dict get $currents tt ctat_veb] / $i0 / $segments \
@@ -786,9 +795,13 @@ proc elver::comp::Show {value unit {digits 4}} {
 
 # Lay out the report
 proc elver::comp::report {inputs design switch} {
+    variable ctat_segment
+    variable nulling_segment
     dict with design {}
     set lines {}
     set resistance [expr {[segment_resistance $design] * $segments}]
+    set squares [expr {([dict get $nulling_segment l] / [dict get $nulling_segment w]) \
+        / ([dict get $ctat_segment l] / [dict get $ctat_segment w])}]
     lappend lines [format "%-12s %-18s %s" Figure Value Basis]
     foreach {name value basis} [list \
         I_0 [Show $i0 A] "V_EB / R_CTAT at tt, 27 C" \
@@ -797,7 +810,7 @@ proc elver::comp::report {inputs design switch} {
         i_HYST [Show $ihyst A] "M_HYST, for [elver::units::format [dict get $inputs hyst]]V of hysteresis at tt" \
         "W_pair" [format "%.6g um" [expr {$width * 1e6}]] "MP1 and MP2 each, L = [elver::units::format [dict get $devices MP1 l]]m, for a [elver::units::format [dict get $inputs trip]]V rising trip at tt" \
         "L_NB" [format "%.6g um" [expr {$nb_length * 1e6}]] "MNB, MB, M_HYST, MTAIL and MSU2, for the falling trip's 3-sigma window" \
-        R_C [Show [expr {[dict get $design nulling] * [segment_resistance $design] * 50 / 60.0}] ohm] "1 / g_m of MR" \
+        R_C [Show [expr {$nulling * [segment_resistance $design] * $squares}] ohm] "$nulling rppd segments, 1 / g_m of MR" \
         "GATE load" [Show [dict get $switch qg] C] "Q_G of M_P at the stage design point" \
         "I3N, I3P" [format "%.4g um, %.4g um" [expr {[dict get $devices I3N w] * 1e6}] [expr {[dict get $devices I3P w] * 1e6}]] "GATE edge of [elver::units::format [dict get $inputs tedge]]s at tt"] {
         lappend lines [format "%-12s %-18s %s" $name $value $basis]
