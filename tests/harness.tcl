@@ -146,3 +146,24 @@ foreach harness::file [lsort [glob -directory [file join $::root lib elver] *.tc
         source $harness::file
     }
 }
+
+# Run a signoff bench on a cell netlist at tt, 27 C and return named figures
+#
+# The run folder is build/runs/RUN. GATE is loaded by M_P of the stage design
+# point, as the signoff configuration does.
+proc bench_values {run bench cell names {seed ""}} {
+    set switch [elver::stage::spice_params [file join $::root designs receiver stage.tcl]]
+    set folder [elver::ngspice::folder $run]
+    elver::cli::write_file [file join $folder run.sp] \
+        [elver::ngspice::bench_deck $bench $cell tt 27 $seed [list $switch]]
+    set output [elver::ngspice::run $folder run.sp]
+    return [elver::ngspice::values $output $names $folder]
+}
+
+# Hold one figure of a dict to an absolute limit
+proc expect_within {figures name expected limit} {
+    set actual [dict get $figures $name]
+    if {abs($actual - $expected) > $limit} {
+        error "$name is $actual, expected $expected within $limit"
+    }
+}

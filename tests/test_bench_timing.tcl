@@ -6,25 +6,9 @@ set netlist [file join $::root build netlist diode_comparator.spice]
 set release [file join $benches release.sp]
 set wake [file join $benches wake.sp]
 
-# Load GATE with the receiver switch, as the signoff configuration does
-set switch [elver::stage::spice_params [file join $::root designs receiver stage.tcl]]
-
 # Run a bench on a cell netlist in its own folder and return its figures
 proc timing_figures {run bench cell names} {
-    global switch
-    set folder [elver::ngspice::folder test_bench_timing_$run]
-    set channel [open [file join $folder run.sp] w]
-    puts -nonewline $channel [elver::ngspice::bench_deck $bench $cell tt 27 "" [list $switch]]
-    close $channel
-    set output [elver::ngspice::run $folder run.sp]
-    return [elver::ngspice::values $output $names $folder]
-}
-
-proc expect_within {figures name expected limit} {
-    set actual [dict get $figures $name]
-    if {abs($actual - $expected) > $limit} {
-        error "$name is $actual, expected $expected within $limit"
-    }
+    return [bench_values test_bench_timing_$run $bench $cell $names]
 }
 
 # Expect the wake reading to hold a known delay in its last bisection bracket

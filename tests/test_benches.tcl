@@ -4,25 +4,9 @@ set benches [file join $::root designs diode_comparator benches]
 set cases [file join $::root tests cases]
 set netlist [file join $::root build netlist diode_comparator.spice]
 
-# Load GATE with the receiver switch, as the signoff configuration does
-set switch [elver::stage::spice_params [file join $::root designs receiver stage.tcl]]
-
 # Run a bench on a cell netlist in its own folder and return its figures
 proc bench_figures {run bench cell names {seed ""}} {
-    global switch
-    set folder [elver::ngspice::folder test_benches_$run]
-    set channel [open [file join $folder run.sp] w]
-    puts -nonewline $channel [elver::ngspice::bench_deck $bench $cell tt 27 $seed [list $switch]]
-    close $channel
-    set output [elver::ngspice::run $folder run.sp]
-    return [elver::ngspice::values $output $names $folder]
-}
-
-proc expect_within {figures name expected limit} {
-    set actual [dict get $figures $name]
-    if {abs($actual - $expected) > $limit} {
-        error "$name is $actual, expected $expected within $limit"
-    }
+    return [bench_values test_benches_$run $bench $cell $names $seed]
 }
 
 # Trip bench on stand-ins with known trips

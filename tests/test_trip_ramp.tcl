@@ -5,18 +5,9 @@ set ramp [file join $::root tests cases trip_ramp.sp]
 set cases [file join $::root tests cases]
 set netlist [file join $::root build netlist diode_comparator.spice]
 
-# Load GATE with the receiver switch, as the signoff configuration does
-set switch [elver::stage::spice_params [file join $::root designs receiver stage.tcl]]
-
 # Run a deck on a cell netlist at tt, 27 C and return both trips
 proc trip_figures {run bench cell} {
-    global switch
-    set folder [elver::ngspice::folder test_trip_ramp_$run]
-    set channel [open [file join $folder run.sp] w]
-    puts -nonewline $channel [elver::ngspice::bench_deck $bench $cell tt 27 "" [list $switch]]
-    close $channel
-    set output [elver::ngspice::run $folder run.sp]
-    return [elver::ngspice::values $output {trip_rise_mv trip_fall_mv} $folder]
+    return [bench_values test_trip_ramp_$run $bench $cell {trip_rise_mv trip_fall_mv}]
 }
 
 # Expect a run to fail and its log to hold a matching line
@@ -30,13 +21,6 @@ proc expect_run_failure {run bench cell pattern} {
     set log [slurp [file join [elver::ngspice::folder_path test_trip_ramp_$run] ngspice.out]]
     if {![string match $pattern $log]} {
         error "the log of run $run has no line matching '$pattern'"
-    }
-}
-
-proc expect_within {figures name expected limit} {
-    set actual [dict get $figures $name]
-    if {abs($actual - $expected) > $limit} {
-        error "$name is $actual, expected $expected within $limit"
     }
 }
 
