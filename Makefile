@@ -14,6 +14,7 @@ TABLES = build/lut/sg13_hv_nmos_0.45u.lut build/lut/sg13_hv_pmos_0.45u.lut
 PAIR_TABLE = build/lut/sg13_hv_pmos_2u.lut
 STAGE = -f0 125k -q 29 -rs 9.66 -vemf 261m -vrect 1.8
 COMP = -vrect 1.8 -iq 5u -trip 25m
+SIGNED_OFF = $(COMP) -hyst 30m
 
 # Commands that apt installs, with their Debian package
 APT_TOOLS = tclsh:tcl rsync:rsync patch:patch gnuplot:gnuplot-nox
@@ -22,7 +23,7 @@ APT_TOOLS = tclsh:tcl rsync:rsync patch:patch gnuplot:gnuplot-nox
 # builds on PATH and a second copy from apt would differ from them.
 MACHINE_TOOLS = ngspice xschem magic netgen klayout signoff
 
-.PHONY: all deps netlist schematic layout stage comp views test signoff clean
+.PHONY: all deps netlist schematic layout stage comp sizing views test signoff clean
 
 all: deps
 	$(MAKE) netlist layout stage comp
@@ -101,8 +102,13 @@ stage: $(TABLES)
 # its trip check. The signed-off block is the 30 mV one.
 comp: $(TABLES) $(PAIR_TABLE)
 	rm -rf build/comp
-	bin/elver-size comp $(COMP) -hyst 30m -o build/comp/sizing.tcl -xschem build/comp/xschem -check
+	bin/elver-size comp $(SIGNED_OFF) -o build/comp/sizing.tcl -xschem build/comp/xschem -check
 	bin/elver-size comp $(COMP) -hyst 20m -o build/comp/hyst_20m/sizing.tcl -xschem build/comp/hyst_20m/xschem -check
+
+# Write the committed sizing, schematic and symbol of the signed-off point,
+# after a change of comp (the fault builds run it on their copies)
+sizing: $(TABLES) $(PAIR_TABLE)
+	bin/elver-size comp $(SIGNED_OFF) -jobs 2
 
 # Run by the sizing step only
 schematic:

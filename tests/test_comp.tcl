@@ -188,11 +188,8 @@ check comp_iq_against_bench {
     if {![file exists $netlist]} {
         error "$netlist is missing (run make netlist)"
     }
-    set folder [elver::ngspice::folder test_comp_supply]
-    set switch [elver::stage::spice_params [file join $::root designs receiver stage.tcl]]
     set bench [file join $::root designs diode_comparator benches supply.sp]
-    elver::cli::write_file [file join $folder run.sp] [elver::ngspice::bench_deck $bench $netlist tt 27 "" [list $switch]]
-    set simulated [dict get [elver::ngspice::values [elver::ngspice::run $folder run.sp] iq_enabled_ua $folder] iq_enabled_ua]
+    set simulated [dict get [bench_values test_comp_supply $bench $netlist iq_enabled_ua] iq_enabled_ua]
     set predicted [expr {[elver::sizing::point $sizing iq] * 1e6}]
     puts [format "     predicted %.3f uA, simulated %.3f uA" $predicted $simulated]
     expect {abs($simulated / $predicted - 1) < 0.10}

@@ -45,6 +45,7 @@ Every ngspice run has its own folder, `build/runs/NAME`, which holds the deck, a
 | `make layout` | runs the Magic layout script and writes `build/gds/diode_comparator.gds` and `build/lef/diode_comparator.lef` |
 | `make stage` | builds the tables of both devices at 0.45 um if they are missing, writes the default stage design point to `build/receiver/stage.tcl` and runs its width sweep (`-check`) |
 | `make comp` | builds the `sg13_hv_pmos` table at 2 um if it is missing, sizes the comparator at `-hyst 30m` into `build/comp/sizing.tcl` (the signed-off point) and at `-hyst 20m` into `build/comp/hyst_20m/`, each with its trip check (`-check`) |
+| `make sizing` | rewrites the committed sizing, schematic and symbol at the signed-off point (`-trip 25m -hyst 30m`), after a change of `comp`; the comparator faults run it on their copies |
 | `make views` | copies the rebuilt schematic, symbol and LEF over the committed ones, after a change of sizing or layout |
 | `make test` | `tclsh tests/run.tcl` |
 | `make signoff` | `signoff run signoff/diode_comparator.toml` |
