@@ -147,15 +147,27 @@ foreach harness::file [lsort [glob -directory [file join $::root lib elver] *.tc
     }
 }
 
-# Run a signoff bench on a cell netlist at tt, 27 C and return named figures
+# Sign-off corners that the tests run, as process and kit options, and temperature
+set harness::corners {
+    tt      {{tt} 27}
+    ss_cold {{ss -res wcs -cap wcs -hbt wcs} -40}
+    ff_hot  {{ff -res bcs -cap bcs -hbt bcs} 85}
+}
+
+# Run a signoff bench on a cell netlist and return named figures
 #
-# The run folder is build/runs/RUN. GATE is loaded by M_P of the stage design
-# point, as the signoff configuration does.
-proc bench_values {run bench cell names {seed ""}} {
+# The run folder is build/runs/RUN. The corner is one of harness::corners,
+# tt at 27 C unless given. GATE is loaded by M_P of the stage design point,
+# as the signoff configuration does.
+proc bench_values {run bench cell names {seed ""} {corner tt}} {
+    if {![dict exists $harness::corners $corner]} {
+        error "bench_values: unknown corner '$corner'"
+    }
+    lassign [dict get $harness::corners $corner] models temp
     set switch [elver::stage::spice_params [file join $::root designs receiver stage.tcl]]
     set folder [elver::ngspice::folder $run]
     elver::cli::write_file [file join $folder run.sp] \
-        [elver::ngspice::bench_deck $bench $cell tt 27 $seed [list $switch]]
+        [elver::ngspice::bench_deck $bench $cell $models $temp $seed [list $switch]]
     set output [elver::ngspice::run $folder run.sp]
     return [elver::ngspice::values $output $names $folder]
 }

@@ -101,24 +101,47 @@ check_error bench_missing_cell {
         [file join $cases no_such_cell.spice] delay_on_ns
 } "* in run */test_benches_missing_cell"
 
+# Write the kit extremes of a sign-off corner into a bench deck
+check bench_deck_corner_sections {
+    set deck [elver::ngspice::bench_deck [file join $benches trip.sp] cell.spice \
+        {ss -res wcs -cap wcs -hbt wcs} -40]
+    foreach section {mos_ss res_wcs cap_wcs hbt_wcs} {
+        expect {[string match "*.lib *$section\n*" $deck]} "no $section in the deck"
+    }
+    expect {[string match "*\n.temp -40\n*" $deck]} "no .temp -40 in the deck"
+    expect {![string match "*_typ*" $deck]} "a typical section in the slow cold deck"
+}
+
+# Refuse a corner that the harness does not know
+check_error bench_values_unknown_corner {
+    bench_values test_benches_unknown_corner [file join $benches trip.sp] cell.spice trip_rise_mv "" hot
+} "*unknown corner 'hot'*"
+
 # Compare the trip bench with full 0.1 mV sweeps on the schematic
 #
-# The bench finds each trip with a 1 mV pass and then a 0.1 mV pass over the
-# last 3 mV. Both decks must read the same trips on the real netlist, at tt
-# with mismatch samples 1 to 3.
+# The bench brackets each trip with a 4 mV walk and then reads it with a
+# 0.1 mV walk over the last 8 mV. Both decks must read the same trips on the
+# real netlist at tt, at the slow cold and at the fast hot corner, each with
+# mismatch samples 1 to 3.
 set trips {}
-foreach seed {1 2 3} {
-    check bench_trip_schematic_seed$seed {
-        if {![file exists $netlist]} {
-            error "$netlist is missing (run make netlist)"
+foreach corner {tt ss_cold ff_hot} {
+    foreach seed {1 2 3} {
+        check bench_trip_schematic_${corner}_seed$seed {
+            if {![file exists $netlist]} {
+                error "$netlist is missing (run make netlist)"
+            }
+            set names {trip_rise_mv trip_fall_mv}
+            set bench [bench_values test_benches_trip_${corner}_seed$seed \
+                [file join $benches trip.sp] $netlist $names $seed $corner]
+            set full [bench_values test_benches_full_${corner}_seed$seed \
+                [file join $cases trip_full_sweep.sp] $netlist $names $seed $corner]
+            foreach name $names {
+                expect_within $bench $name [dict get $full $name] 1e-6
+            }
+            if {$corner eq "tt"} {
+                lappend trips [dict get $bench trip_rise_mv]/[dict get $bench trip_fall_mv]
+            }
         }
-        set names {trip_rise_mv trip_fall_mv}
-        set bench [bench_figures trip_schematic_seed$seed [file join $benches trip.sp] $netlist $names $seed]
-        set full [bench_figures trip_full_seed$seed [file join $cases trip_full_sweep.sp] $netlist $names $seed]
-        foreach name $names {
-            expect_within $bench $name [dict get $full $name] 1e-6
-        }
-        lappend trips [dict get $bench trip_rise_mv]/[dict get $bench trip_fall_mv]
     }
 }
 

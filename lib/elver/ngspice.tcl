@@ -198,7 +198,9 @@ proc elver::ngspice::values {output {names {}} {folder ""}} {
 
 # Assemble a bench deck in the order of a signoff run deck and return its text
 #
-# A non-empty seed picks the mismatch model sections. The cell netlist is
+# The corner is a process corner, optionally followed by the options of
+# elver::kit::sections for the resistor, capacitor and HBT extremes. A
+# non-empty seed picks the mismatch model sections. The cell netlist is
 # included by its absolute path and is not checked here, so a missing
 # file fails in ngspice. Extra lines go where signoff puts the include of
 # its configuration's [spice] table.
@@ -214,8 +216,8 @@ proc elver::ngspice::bench_deck {bench cell {corner tt} {temp 27} {seed ""} {ext
     }
 
     set options [expr {$seed eq "" ? {} : {-mismatch}}]
-    set deck [list "* [file rootname [file tail $bench]] at $corner, 1.8 V, $temp C"]
-    lappend deck {*}[elver::kit::includes $corner {*}$options]
+    set deck [list "* [file rootname [file tail $bench]] at [lindex $corner 0], 1.8 V, $temp C"]
+    lappend deck {*}[elver::kit::includes {*}$corner {*}$options]
     if {$seed ne ""} {
         lappend deck ".option seed=$seed"
     }

@@ -21,97 +21,170 @@ Xswitch vsw gate vrect vrect sg13_hv_pmos w={switch_p_w} l={switch_p_l} ng={swit
 * extracted block at ff, -40 C left the walk for a nonphysical point.
 .option itl2=200
 
-* map the sweep index to VSW - VRECT, 1 mV steps up to the knee and 0.1 mV steps after it
+* Distance walked after i sweep points: c steps of 4 mV, m of 1 mV, f of
+* 0.1 mV, then 4 mV steps again. Every max takes 0 first, because the first
+* Newton step starts from all nodes at 0, where each max is a tie, and
+* ngspice takes the slope of the first argument there. With the other order
+* that step saw the whole walk, and a block that is bistable at -80 mV
+* started asserted.
+.func walk(i, c, m, f) {4m * min(i, c) + 1m * min(max(0, i - c), m) + 0.1m * min(max(0, i - c - m), f) + 4m * max(0, i - c - m - f)}
+
+* Walk VSW - VRECT up from -80 mV to +80 mV or past it, then down from
+* +80 mV, in one DC sweep. The upward walk ends at index turn. Walking both
+* ways in one sweep spares the operating point at +80 mV, which costs more
+* Newton steps than the whole walk down.
 Vstep step 0 dc 0
-Vorigin origin 0 dc -0.08
-Vsign sign 0 dc 1
-Vknee knee 0 dc 1000
-Vstart start 0 dc 0
-Bdelta vsw vrect v = v(step) <= v(knee) ? v(origin) + v(sign) * v(step) * 1m : v(start) + v(sign) * (v(step) - v(knee)) * 0.1m
+Vturn turn 0 dc 40
+Vup_coarse up_coarse 0 dc 1000
+Vup_mid up_mid 0 dc 0
+Vup_fine up_fine 0 dc 0
+Vdown_coarse down_coarse 0 dc 1000
+Vdown_mid down_mid 0 dc 0
+Vdown_fine down_fine 0 dc 0
+Bdelta vsw vrect v = v(step) < v(turn) + 0.5 ? walk(v(step), v(up_coarse), v(up_mid), v(up_fine)) - 0.08 : 0.08 - walk(v(step) - v(turn) - 1, v(down_coarse), v(down_mid), v(down_fine))
 
 .control
 set num_threads=1
 
-* sweep upward in 1 mV steps, first asserted step bounds the rising trip
-dc Vstep 0 160 1
-let half = v(vrect)[0] / 2
-let asserted = v(gate) lt half
-let rise_at = (v(vsw) - v(vrect)) * asserted + 0.0801 * (1 - asserted)
-let coarse = vecmin(rise_at)
-set rise_coarse = "$&coarse"
+* Bracket both trips within 4 mV. Positions are in mV along each walk, the
+* upward one from -80 mV and the downward one from +80 mV.
+dc Vstep 0 81 1
 if vecmax(v(gate)) gt v(vrect)[0] + 0.3 or vecmin(v(gate)) lt -0.3
-  echo "Error: GATE outside the supply in the upward 1 mV sweep"
+  echo "Error: GATE outside the supply in the 4 mV walk"
   quit 1
+end
+let upward = v(step) lt 40.5
+let asserted = v(gate) lt v(vrect)[0] / 2
+let flip_up = asserted * upward
+let flip_down = (1 - asserted) * (1 - upward)
+let delta = (v(vsw) - v(vrect)) * 1000
+let up_at = floor(vecmin((delta + 80) * flip_up + 1000 * (1 - flip_up)) + 0.5)
+let down_at = floor(vecmin((80 - delta) * flip_down + 1000 * (1 - flip_down)) + 0.5)
+set up_at = "$&up_at"
+set down_at = "$&down_at"
+
+* A block that never asserts reads one step past the sweep end, and its
+* upward walk stays at 4 mV steps. One that never releases prints the
+* sweep's upper end as its falling trip, so that the falling-trip rows fail,
+* and the rising trip minus the sweep's lower end as a bound on the
+* hysteresis. Its downward walk is left out.
+set up_open = 1
+set down_open = 1
+if $up_at gt 500
+  set up_open = 0
+  set up_at = 160
+end
+if $down_at gt 500
+  set down_open = 0
+  set down_at = 0
 end
 
-* sweep upward again, in 0.1 mV steps over the last three millivolts
-let knee = floor((coarse + 0.08) / 1m + 0.5) - 3
-if knee lt 0
-  let knee = 0
+* Read each trip with 0.1 mV steps from 6 mV below its 4 mV reading, reached
+* by at least 6 mV of 1 mV steps. An approach in 4 mV steps to 4 mV before
+* the trip reads some falling trips of the extracted block 0.2 mV away from a
+* plain 0.1 mV sweep. A window that ends short of its trip widens by 3 mV.
+* Where the walk flips before its window, the window moves 6 mV down and the
+* walk leaves the origin in 1 mV steps, and so do both walks where GATE leaves
+* the supply.
+let up_start = ($up_at - 6) * ($up_at gt 6)
+let down_start = ($down_at - 6) * ($down_at gt 6)
+set up_start = "$&up_start"
+set down_start = "$&down_start"
+let up_coarse = floor(($up_start - 6) / 4)
+let down_coarse = floor(($down_start - 6) / 4)
+let up_coarse = up_coarse * (up_coarse gt 0) + 1000 * (1 - $up_open)
+let down_coarse = down_coarse * (down_coarse gt 0) + 1000 * (1 - $down_open)
+set up_coarse = "$&up_coarse"
+set down_coarse = "$&down_coarse"
+set up_fine = 61
+set down_fine = 61
+set tries = 0
+set done = 0
+while $done = 0
+
+  * lay out both walks
+  let up_mid = ($up_start - 4 * $up_coarse) * $up_open
+  let down_mid = ($down_start - 4 * $down_coarse) * $down_open
+  let up_steps = $up_fine * $up_open
+  let down_steps = $down_fine * $down_open
+  let up_reach = 4 * $up_coarse + up_mid + 0.1 * up_steps
+  let turn = $up_coarse + up_mid + up_steps + ceil((160 - up_reach) / 4) * (up_reach lt 160)
+  let turn = turn * $up_open + 40 * (1 - $up_open)
+  let last = turn + 1 + $down_coarse + down_mid + down_steps
+  let last = last * $down_open + turn * (1 - $down_open)
+  alter Vup_coarse dc = $up_coarse
+  alter Vup_mid dc = $&up_mid
+  alter Vup_fine dc = $&up_steps
+  alter Vdown_coarse dc = $down_coarse
+  alter Vdown_mid dc = $&down_mid
+  alter Vdown_fine dc = $&down_steps
+  alter Vturn dc = $&turn
+  set turn = "$&turn"
+
+  * walk and read the first flip of each way
+  dc Vstep 0 $&last 1
+  let upward = v(step) lt $turn + 0.5
+  let asserted = v(gate) lt v(vrect)[0] / 2
+  let flip_up = asserted * upward
+  let flip_down = (1 - asserted) * (1 - upward)
+  let delta = (v(vsw) - v(vrect)) * 1000
+  let rise = vecmin(delta * flip_up + 1000 * (1 - flip_up))
+  let fall = vecmax(delta * flip_down - 1000 * (1 - flip_down))
+  set done = 1
+
+  * walk both ways from the origin in 1 mV steps after a nonphysical point
+  if vecmax(v(gate)) gt v(vrect)[0] + 0.3 or vecmin(v(gate)) lt -0.3
+    if $up_coarse = 0 and $down_coarse = 0
+      echo "Error: GATE outside the supply in the 0.1 mV walk"
+      quit 1
+    end
+    set done = 0
+    set up_coarse = 0
+    set down_coarse = 0
+  else
+
+    * widen a window that ends short of its trip
+    if $up_open and rise + 80 gt $up_start + 0.1 * $up_fine + 0.01
+      set done = 0
+      let up_fine = $up_fine + 30
+      set up_fine = "$&up_fine"
+    end
+    if $down_open and 80 - fall gt $down_start + 0.1 * $down_fine + 0.01
+      set done = 0
+      let down_fine = $down_fine + 30
+      set down_fine = "$&down_fine"
+    end
+
+    * move a window down where its walk flipped before it
+    if $up_open and rise + 80 lt $up_start - 0.01
+      set done = 0
+      let up_start = ($up_start - 6) * ($up_start gt 6)
+      set up_start = "$&up_start"
+      set up_coarse = 0
+    end
+    if $down_open and 80 - fall lt $down_start - 0.01
+      set done = 0
+      let down_start = ($down_start - 6) * ($down_start gt 6)
+      set down_start = "$&down_start"
+      set down_coarse = 0
+    end
+  end
+
+  let tries = $tries + 1
+  set tries = "$&tries"
+  if $done = 0 and $tries ge 10
+    echo "Error: no trip inside the 0.1 mV windows after 10 walks"
+    quit 1
+  end
 end
-let start = -0.08 + knee * 1m
-let last = knee + 31
-alter Vknee dc = $&knee
-alter Vstart dc = $&start
-dc Vstep 0 $&last 1
-let half = v(vrect)[0] / 2
-let asserted = v(gate) lt half
-let rise_at = (v(vsw) - v(vrect)) * asserted + $rise_coarse * (1 - asserted)
-let trip_rise_mv = vecmin(rise_at) * 1000
-if vecmax(v(gate)) gt v(vrect)[0] + 0.3 or vecmin(v(gate)) lt -0.3
-  echo "Error: GATE outside the supply in the upward 0.1 mV sweep"
-  quit 1
+
+let trip_rise_mv = rise * $up_open + 80.1 * (1 - $up_open)
+let trip_fall_mv = fall * $down_open + 80 * (1 - $down_open)
+let hysteresis_mv = trip_rise_mv - trip_fall_mv
+if $down_open = 0
+  let hysteresis_mv = trip_rise_mv + 80
 end
 print trip_rise_mv
-set rise_mv = "$&trip_rise_mv"
-
-* sweep downward from the asserted state in 1 mV steps
-alter Vorigin dc = 0.08
-alter Vsign dc = -1
-alter Vknee dc = 1000
-dc Vstep 0 160 1
-let half = v(vrect)[0] / 2
-let released = v(gate) gt half
-let fall_at = (v(vsw) - v(vrect)) * released - 0.08 * (1 - released)
-let coarse = vecmax(fall_at)
-let release_seen = vecmax(released)
-set fall_coarse = "$&coarse"
-if vecmax(v(gate)) gt v(vrect)[0] + 0.3 or vecmin(v(gate)) lt -0.3
-  echo "Error: GATE outside the supply in the downward 1 mV sweep"
-  quit 1
-end
-
-* A block that never releases has no falling trip. It prints the sweep's
-* upper end as its falling trip, so that the falling-trip rows fail, and the
-* rising trip minus the sweep's lower end as a bound on the hysteresis.
-if release_seen lt 0.5
-  let trip_fall_mv = 80
-  let hysteresis_mv = $rise_mv + 80
-  print trip_fall_mv
-  print hysteresis_mv
-  quit
-end
-
-* sweep downward again, in 0.1 mV steps over the last three millivolts
-let knee = floor((0.08 - coarse) / 1m + 0.5) - 3
-if knee lt 0
-  let knee = 0
-end
-let start = 0.08 - knee * 1m
-let last = knee + 31
-alter Vknee dc = $&knee
-alter Vstart dc = $&start
-dc Vstep 0 $&last 1
-let half = v(vrect)[0] / 2
-let released = v(gate) gt half
-let fall_at = (v(vsw) - v(vrect)) * released + $fall_coarse * (1 - released)
-let trip_fall_mv = vecmax(fall_at) * 1000
-let hysteresis_mv = $rise_mv - trip_fall_mv
-if vecmax(v(gate)) gt v(vrect)[0] + 0.3 or vecmin(v(gate)) lt -0.3
-  echo "Error: GATE outside the supply in the downward 0.1 mV sweep"
-  quit 1
-end
-
 print trip_fall_mv
 print hysteresis_mv
 .endc
