@@ -181,3 +181,49 @@ own and its wiring's capacitance. The wake-up row asks for a response within
 372 ns for that on the schematic even with its bias settled, so the wake
 testbench reads its 8 us bound at every corner. The turn-on delay meets its row because the delay
 testbench drives VSW 300 mV past VRECT.
+
+Trip testbench
+--------------
+
+The trip testbench (``designs/diode_comparator/benches/trip.sp``) reads both
+trips with DC sweeps, because a ramp slow enough to be quasi-static costs more
+than the whole mismatch run. It does so in two sweeps, each of which walks VSW
+up from VRECT - 80 mV to VRECT + 80 mV and then back down:
+
+1. The first sweep walks in 4 mV steps and brackets each trip within 4 mV.
+2. The second sweep walks in 4 mV steps to at least 12 mV before the first
+   point past each trip in the first sweep, in 1 mV steps to 6 mV before it,
+   and on in 0.1 mV steps, which therefore start 2 to 6 mV before the trip.
+   The first 0.1 mV step at which GATE crosses VRECT/2 is the trip.
+
+Every walk starts at the sweep's origin, because inside the hysteresis band
+only the path sets the state. The downward walk continues the upward one, so
+no sweep starts from an operating point at VRECT + 80 mV. That point needs
+gmin stepping from scratch at every corner and cost more Newton steps than
+the rest of the walk. A window that ends short of its trip widens, and a
+walk that flips before its window, or that reaches a point with GATE outside
+the supply, is repeated in 1 mV steps from the origin.
+
+Near a trip the DC solution is ill-conditioned, so the reading depends on the
+steps of the approach as well as on the trip. The bench is therefore compared
+with a plain 0.1 mV sweep of the same netlist (``tests/cases/trip_full_sweep.sp``)
+in ``make test``. On the schematic both read the same trips at tt, at ss,
+-40 C and at ff, 85 C, each with mismatch samples 1 to 3. On the 369 run
+decks of the extracted block from the signoff run at commit ae2c624, run
+again outside CI at commit 2bba991, the bench reads 355 runs exactly as the
+plain sweep, 12 falling trips 0.1 to 0.3 mV away and 2 rising trips 0.1 mV
+away. The bench it replaces read 324 of them exactly, 41 falling trips
+0.1 to 0.4 mV away and 5 rising trips 0.1 mV away. The worst rising trip,
+falling trip and hysteresis over the 369 runs are the same for all three
+decks.
+
+One run on the extracted block at tt, 27 C takes 1.02 s on one core (median
+of three) against 2.86 s for the bench it replaces, on the same machine at
+commit 2bba991. Over the 369 runs of the trip rows, run seven at a time, it
+takes 2.20 s on average against 3.33 s, and 2057 Newton steps against 3192.
+The cold corners cost more, because there every sweep start and most flips
+fall back to gmin stepping.
+
+On a clean clone at commit 2bba991, ``.ci/run`` on two cores
+(``taskset -c 0,1``) took 690 s, of which the signoff run took 519 s and its
+spec group 486 s.

@@ -5,7 +5,8 @@ Vdelta vsw vrect dc 0
 Xdut vrect vsw en gate 0 diode_comparator
 Xswitch vsw gate vrect vrect sg13_hv_pmos w={switch_p_w} l={switch_p_l} ng={switch_p_ng}
 
-* guide the operating point as the trip bench does, so only the stepping differs
+* guide the operating point as the trip bench does, so only the stepping and
+* the start of the downward sweep differ
 .nodeset v(xdut.pg)=0.9 v(xdut.nb)=0.7 v(xdut.x)=0.75 v(xdut.e)=0.75 v(xdut.g)=1.1 v(xdut.su)=0.3
 
 * Guide the mirror input M and COMP as well. Without them, four mismatch
