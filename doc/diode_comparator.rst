@@ -224,6 +224,7 @@ takes 2.20 s on average against 3.33 s, and 2057 Newton steps against 3192.
 The cold corners cost more, because there every sweep start and most flips
 fall back to gmin stepping.
 
-On a clean clone at commit 2bba991, ``.ci/run`` on two cores
-(``taskset -c 0,1``) took 690 s, of which the signoff run took 519 s and its
-spec group 486 s.
+On clean clones run at the same time on two cores each (``taskset``),
+``.ci/run`` took 688 s at commit a02408a, with 516 s for the signoff run and
+484 s for its spec group, against 893 s, 731 s and 690 s at commit ae2c624
+with the bench it replaces.
