@@ -198,9 +198,9 @@ up from VRECT - 80 mV to VRECT + 80 mV and then back down:
 
 Every walk starts at the sweep's origin, because inside the hysteresis band
 only the path sets the state. The downward walk continues the upward one, so
-no sweep starts from an operating point at VRECT + 80 mV. That point needs
-gmin stepping from scratch at every corner and cost more Newton steps than
-the rest of the walk. A window that ends short of its trip widens, and a
+no sweep starts from an operating point at VRECT + 80 mV. At tt that point
+needed gmin stepping from scratch and about 340 Newton steps, as many as the
+rest of the downward walk in 1 mV steps. A window that ends short of its trip widens, and a
 walk that flips before its window, or that reaches a point with GATE outside
 the supply, is repeated in 1 mV steps from the origin.
 

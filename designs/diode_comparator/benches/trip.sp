@@ -31,8 +31,9 @@ Xswitch vsw gate vrect vrect sg13_hv_pmos w={switch_p_w} l={switch_p_l} ng={swit
 
 * Walk VSW - VRECT up from -80 mV to +80 mV or past it, then down from
 * +80 mV, in one DC sweep. The upward walk ends at index turn. Walking both
-* ways in one sweep spares the operating point at +80 mV, which costs more
-* Newton steps than the whole walk down.
+* ways in one sweep spares an operating point at +80 mV, which needed gmin
+* stepping from scratch and at tt about 340 Newton steps, as many as the
+* whole walk down in 1 mV steps.
 Vstep step 0 dc 0
 Vturn turn 0 dc 40
 Vup_coarse up_coarse 0 dc 1000
