@@ -164,7 +164,11 @@ check stage_spice_params {
             lappend expected ${key}_$field=[dict get $sizing device $device $field]
         }
     }
-    expect_equal [elver::stage::spice_params $path] ".param [join $expected { }]"
+    set coil {}
+    foreach key {f0 rs ls} {
+        lappend coil coil_$key=[dict get $sizing point $key]
+    }
+    expect_equal [elver::stage::spice_params $path] ".param [join $expected { }]\n.param [join $coil { }]"
 }
 check_error stage_spice_params_missing {
     elver::stage::spice_params [file join $work absent.tcl]

@@ -54,6 +54,7 @@ device MN2 w 5.27u l 8u ng 2
 device MN1 w 10.54u l 8u ng 4
 device MHY w 6u l 16u ng 1
 device MH w 0.5u l 0.45u ng 1
+device CK w 6.24u l 6.24u
 
 # Gate driver
 device I1P w 1.785u l 0.45u ng 1

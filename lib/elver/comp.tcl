@@ -33,6 +33,7 @@ namespace eval elver::comp {
         XMN1   sg13_hv_nmos {COMP M VSS VSS}        {w l ng}
         XMHY   sg13_hv_nmos {M NB HS VSS}           {w l ng}
         XMH    sg13_hv_nmos {HS N2 VSS VSS}         {w l ng}
+        XCK    cap_cmim     {M N1}                  {w l}
         XMDG   sg13_hv_pmos {G EN VRECT VRECT}      {w l ng}
         XMDC   sg13_hv_nmos {COMP ENB VSS VSS}      {w l ng}
         XI1P   sg13_hv_pmos {N1 COMP VRECT VRECT}   {w l ng}
@@ -139,6 +140,12 @@ namespace eval elver::comp {
     variable ctat_segment {w 0.5e-6 l 60e-6}
     variable nulling_segment {w 0.5e-6 l 50e-6}
     variable pnp {a 2e-12 p 6e-6}
+
+    # MIM capacitance for each square metre of mirror gate on M, and the
+    # kit's MIM capacitance by area and by perimeter
+    variable kick_density 0.47e-3
+    variable mim_area 1.5e-3
+    variable mim_perimeter 40e-12
 
     # Aims of the falling trip and hysteresis at every corner
     variable fall_aim -3e-3
@@ -451,6 +458,29 @@ proc elver::comp::hysteresis_device {devices ihyst imnb} {
     return $devices
 }
 
+# Size the kick capacitor from N1 to the mirror input M
+#
+# When COMP rises, the drains of MN1 lift M through their gate-drain
+# capacitance, and MN1 then sinks more than MP1 gives at the small overdrive
+# that the conducting switch leaves. N1 falls at the same moment, and C_K
+# pulls M down by more than COMP lifts it. Both charges scale with the
+# mirror's gate area. In the receiver at 127 mV, 25 fF on this mirror let
+# GATE rise again at the cold corners and 40 fF held, so the density gives
+# about 1.5 times 40 fF.
+proc elver::comp::kick_capacitor {devices} {
+    variable kick_density
+    variable mim_area
+    variable mim_perimeter
+    set area 0
+    foreach name {MN1 MN2} {
+        set area [expr {$area + [dict get $devices $name w] * [dict get $devices $name l]}]
+    }
+    set capacitance [expr {$kick_density * $area}]
+    set side [expr {(-4 * $mim_perimeter + sqrt(16 * $mim_perimeter ** 2 + 4 * $mim_area * $capacitance)) / (2 * $mim_area)}]
+    set side [expr {max(2e-6, [Grid $side])}]
+    return [dict create w $side l $side capacitance [expr {$mim_area * $side ** 2 + 4 * $mim_perimeter * $side}]]
+}
+
 # Width of the pair for a rising trip at tt
 #
 # The trip falls as the pair widens toward weak inversion, so the width is
@@ -751,6 +781,7 @@ proc elver::comp::design {inputs tables switch mismatch} {
     # weak-inversion limit
     set driver [driver_devices $tables [dict get $switch qg] [dict get $inputs vrect] [dict get $inputs tedge]]
     set devices [dict merge $devices [dict get $driver devices]]
+    dict set devices CK [kick_capacitor $devices]
     set rseg [expr {[dict get $currents tt ctat_veb] / $i0 / $segments \
         * ([dict get $nulling_segment l] / [dict get $nulling_segment w]) / ([dict get $ctat_segment l] / [dict get $ctat_segment w])}]
     set gm [expr {$i0 * [gm_id_limit $pair $point]}]
@@ -795,6 +826,7 @@ proc elver::comp::Show {value unit {digits 4}} {
 
 # Lay out the report
 proc elver::comp::report {inputs design switch} {
+    variable kick_density
     variable ctat_segment
     variable nulling_segment
     dict with design {}
@@ -812,6 +844,7 @@ proc elver::comp::report {inputs design switch} {
         "L_NB" [format "%.6g um" [expr {$nb_length * 1e6}]] "MNB, MB, M_HYST, MTAIL and MSU2, for the falling trip's 3-sigma window" \
         R_C [Show [expr {$nulling * [segment_resistance $design] * $squares}] ohm] "$nulling rppd segments, 1 / g_m of MR" \
         "GATE load" [Show [dict get $switch qg] C] "Q_G of M_P at the stage design point" \
+        C_K [Show [dict get $devices CK capacitance] F] "N1 to M, [format %.3g [expr {$kick_density * 1e3}]] fF for each um2 of MN1 and MN2 gate" \
         "I3N, I3P" [format "%.4g um, %.4g um" [expr {[dict get $devices I3N w] * 1e6}] [expr {[dict get $devices I3P w] * 1e6}]] "GATE edge of [elver::units::format [dict get $inputs tedge]]s at tt"] {
         lappend lines [format "%-12s %-18s %s" $name $value $basis]
     }
@@ -884,14 +917,15 @@ proc elver::comp::sizing_text {command inputs design} {
         "CTAT reference" {MR MQ MPN MNB RCTAT QCTAT MIN1 MIN2 MM1 MM2 MTAIL CC RC}
         "Start-up" {MSU1 MSU2 MSU3 MSU4}
         "Disable switches" {MDPG MDNB MDG MDC}
-        "Comparator core" {MP1 MP2 MB MPB MN2 MN1 MHY MH}
+        "Comparator core" {MP1 MP2 MB MPB MN2 MN1 MHY MH CK}
         "Gate driver" {I1P I1N I2P I2N I3P I3N}
     }
     set passive [dict create \
         RCTAT "w [Um [dict get $ctat_segment w]] l [Um [dict get $ctat_segment l]] n $segments" \
         RC "w [Um [dict get $nulling_segment w]] l [Um [dict get $nulling_segment l]] n $nulling" \
         QCTAT "a [{*}$f [dict get $pnp a]] p [{*}$f [dict get $pnp p]]" \
-        CC "w 15u l 15u"]
+        CC "w 15u l 15u" \
+        CK "w [Um [dict get $devices CK w]] l [Um [dict get $devices CK l]]"]
     foreach {title names} $groups {
         lappend lines "" "# $title"
         foreach name $names {

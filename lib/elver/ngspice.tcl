@@ -2,7 +2,8 @@
 package require Tcl 8.6
 
 namespace eval elver::ngspice {
-    variable runs [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] build runs]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable runs [file join $root build runs]
 }
 
 # Raise an error that the dispatcher reports with exit status 1
@@ -214,6 +215,10 @@ proc elver::ngspice::bench_deck {bench cell {corner tt} {temp 27} {seed ""} {ext
     if {[string tolower [string trim [lindex $body end]]] eq ".end"} {
         set body [lrange $body 0 end-1]
     }
+
+    # Name the project's root where a deck includes a file of its own, as signoff does
+    variable root
+    set body [lmap line $body {string map [list {$ROOT} $root] $line}]
 
     set options [expr {$seed eq "" ? {} : {-mismatch}}]
     set deck [list "* [file rootname [file tail $bench]] at [lindex $corner 0], 1.8 V, $temp C"]

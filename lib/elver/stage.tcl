@@ -307,7 +307,12 @@ proc elver::stage::spice_params {path} {
             lappend words ${key}_$field=[elver::sizing::text $sizing $device $field]
         }
     }
-    return ".param [join $words { }]"
+    set coil {}
+    foreach key {f0 rs ls} {
+        elver::sizing::point $sizing $key
+        lappend coil coil_$key=[dict get $sizing point $key]
+    }
+    return ".param [join $words { }]\n.param [join $coil { }]"
 }
 
 proc elver::stage::main {args} {

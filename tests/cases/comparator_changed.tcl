@@ -47,6 +47,7 @@ device MN2 w 2.4u l 8u ng 2
 device MN1 w 2.45u l 7u ng 4
 device MHY w 2.5u l 8u ng 1
 device MH w 2.55u l 0.45u ng 1
+device CK w 3.3u l 7.15u
 
 # Gate driver
 device I1P w 2.6u l 0.45u ng 1

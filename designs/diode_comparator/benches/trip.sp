@@ -50,11 +50,26 @@ set num_threads=1
 * Bracket both trips within 4 mV. Positions are in mV along each walk, the
 * upward one from -80 mV and the downward one from +80 mV.
 dc Vstep 0 81 1
+set turn = 40
+
+* Walk again in 1 mV steps where the 4 mV walk left the supply. At a flip
+* the 4 mV step is too large for Newton, and one mismatch sample of the
+* extracted block at sf, -40 C fell back to stepping from scratch and
+* reached GATE at 4.2 V.
 if vecmax(v(gate)) gt v(vrect)[0] + 0.3 or vecmin(v(gate)) lt -0.3
-  echo "Error: GATE outside the supply in the 4 mV walk"
-  quit 1
+  alter Vup_coarse dc = 0
+  alter Vup_mid dc = 1000
+  alter Vdown_coarse dc = 0
+  alter Vdown_mid dc = 1000
+  alter Vturn dc = 160
+  set turn = 160
+  dc Vstep 0 321 1
+  if vecmax(v(gate)) gt v(vrect)[0] + 0.3 or vecmin(v(gate)) lt -0.3
+    echo "Error: GATE outside the supply in the 4 mV and the 1 mV walk"
+    quit 1
+  end
 end
-let upward = v(step) lt 40.5
+let upward = v(step) lt $turn + 0.5
 let asserted = v(gate) lt v(vrect)[0] / 2
 let flip_up = asserted * upward
 let flip_down = (1 - asserted) * (1 - upward)

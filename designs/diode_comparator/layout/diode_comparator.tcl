@@ -146,11 +146,14 @@ if {[catch {
     }
     park 1
 
-    # Place strip 2, the MN1/MN2 mirror
+    # Place strip 2, the MN1/MN2 mirror and C_K
     group 2 N {
         tapcol 2 N VSS
         set cur(2,N) [expr {$cur(2,N) + 0.6}]
         place 2 N [mirror N $cur(2,N)]
+        lassign [lindex [dict get $topo CK] 1] kPlus kMinus
+        place 2 N [cmim N XCK [um [elver::sizing::value $S CK w]] \
+            [um [elver::sizing::value $S CK l]] $kPlus $kMinus $cur(2,N)]
     }
     park 2
 

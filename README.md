@@ -70,7 +70,7 @@ Inside a test file, `$::root` is the repository root and every file of `lib/elve
 | `expect_failure RESULT CODE PATTERN` | raises an error unless a `run_command` result has exit status CODE and one stderr line matching the glob PATTERN |
 | `slurp PATH` | returns the bytes of a file |
 | `fake_command FOLDER NAME BODY` | writes an executable shell script NAME with BODY into FOLDER and returns FOLDER, to put first on PATH |
-| `bench_values RUN BENCH CELL NAMES ?SEED? ?CORNER?` | runs a signoff bench on a cell netlist in `build/runs/RUN` at tt, 27 °C or at the sign-off corner `ss_cold` or `ff_hot` with its kit extremes, with GATE loaded by M_P of the stage design point, and returns the named figures |
+| `bench_values RUN BENCH CELL NAMES ?SEED? ?CORNER?` | runs a signoff bench on a cell netlist in `build/runs/RUN` at tt, 27 °C or at the sign-off corner `ss_cold` or `ff_hot` with its kit extremes, with GATE loaded by M_P of the stage design point, and returns the named figures (`$ROOT` in the deck names the repository root, as in a signoff run) |
 | `expect_within FIGURES NAME EXPECTED LIMIT` | raises an error unless one figure of a dict lies within an absolute limit of EXPECTED |
 
 A case name must be one word and must be unique across all files. A case that is known to fail stays in its file and is listed in `tests/misses.txt` with the case name, a space and the reason. A listed case that fails prints `miss NAME (listed)` and is not counted as failed. A listed case that passes is counted as passed and reported as `listed miss now passes`, so its line can be removed.
