@@ -15,7 +15,7 @@ Checks of the sized block
 The comparator is sized by ``elver-size comp`` into
 ``designs/diode_comparator/sizing.tcl``. The xschem schematic and symbol are
 written from that sizing and the layout is drawn by a Magic Tcl script.
-``signoff run signoff/diode_comparator.toml`` runs five testbenches:
+``signoff run signoff/diode_comparator.toml`` runs seven testbenches:
 
 * supply, with ``abstol=1e-15`` and ``iq_disabled_na`` listed in ``as_printed``
 * delay, with GATE loaded by the receiver's PMOS switch at the stage design
@@ -25,6 +25,8 @@ written from that sizing and the layout is drawn by a Magic Tcl script.
   through it at 0.1 mV/ns
 * wake, the rising trip found by the upward sweep and then a bisection on the
   delay from EN to a VSW step
+* receiver and receiver_low, the coil and switches of the stage design point
+  with two blocks and a timed ideal controller, at 261 and at 127 mV
 
 Where GATE never releases on the downward sweep, the trip testbench prints the
 rising trip minus the lower end of the sweep as a bound on the hysteresis. It
@@ -34,7 +36,7 @@ The following parts are not built yet. Each of them stands in
 ``signoff/pending`` with its reason:
 
 * the command ``sheet``
-* the receiver, receiver_low and threshold testbenches
+* the threshold testbench
 * the two layout faults and the project's layout check
 * the Verilog-A model and the datasheet
 
@@ -255,6 +257,209 @@ at tt, unless a corner is given.
        1.83 uW of bias from the enabled current of 3.793 uA that ``comp``
        predicts at tt (``stage`` at commit da8a398). The threshold testbench
        (tt only) is not built yet and stands in ``signoff/pending``.
+
+Findings DR-11 to DR-15
+-----------------------
+
+These findings come from the review of "The block in the receiver", which was
+added to the plan after a schematic run of the receiver with two real blocks
+let GATE rise again 17 to 26 ns after it fell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 13 28 24 22
+
+   * - ID
+     - Severity
+     - Title
+     - Failing case
+     - Fix
+     - Checked by
+   * - DR-11
+     - major
+     - The release-current window fails at the design point
+     - A window of −25% to +10% of Δi_L on the coil current at release is
+       missed before any delay, because the falling trip of −5 mV is
+       −463 uA with R_P = 10.8 Ω, −24.9% of Δi_L.
+     - The window is withdrawn. The turn-off delay and falling-trip rows
+       stand, and every receiver testbench prints the coil current at
+       release.
+     - The rows trip_fall and trip_fall_3sigma on the trip testbench, and
+       ``release_ma_min`` and ``release_ma_max``, which
+       ``scripts/receiver_events.tcl`` prints for every run of the receiver
+       and receiver_low testbenches.
+   * - DR-12
+     - major
+     - Mismatch against a narrow window
+     - With a falling-trip σ of 2.4 mV, about a quarter of parts would
+       release outside a 7 mV window or fire twice, and the receiver
+       testbench runs without mismatch.
+     - With the window withdrawn, the falling trip at mean + 3σ below V_RECT
+       keeps the release at or after the zero crossing.
+     - The row trip_fall_3sigma, 40 fixed-seed samples at each of the nine
+       corners.
+   * - DR-13
+     - major
+     - Reverse current at release is not lost
+     - After a release with reverse current i_r, the current flows on in the
+       direction of the next energizing half cycle, so P_EMF rises by about
+       2 i_r/Δi_L of eq. (8) and the cost is extra conduction. Booking
+       L_S i_r²/2 as lost contradicts the first run, where 1.37 mA doubled
+       P_EMF at 75% efficiency.
+     - The loss line is replaced by the enable charge, and every receiver
+       testbench prints P_EMF and the release current beside the
+       efficiency.
+     - ``p_emf_uw`` and the release currents in both receiver testbenches.
+       The case ``receiver_pemf_release`` of ``tests/test_receiver.tcl``
+       holds P_EMF of a schematic run at tt to eq. (8) (1 + 2 i_r/Δi_L)
+       within 25%. The case ``receiver_esr_rms`` holds the ESR loss to
+       R_S i_L(RMS)² of the same run within 1%.
+   * - DR-14
+     - major
+     - One fall per period checked where it is easiest
+     - Just after M_P conducts, v_SW − V_RECT is 20 mV at 261 mV and 9.8 mV
+       at 127 mV against a 24 mV rising trip, so a block that holds at
+       261 mV can fire twice at 127 mV.
+     - The falling-edge row is held at both EMFs.
+     - The rows gate_falls (receiver) and gate_falls_127mv (receiver_low)
+       at every corner, on every de-energizing period of the measured
+       periods.
+   * - DR-15
+     - major
+     - Enable charge outside the budget, and charge through EN counted
+       nowhere
+     - 17 pC for each enable, twice a period, is 7.7 uW, 5% of P_EMF at
+       261 mV and 21% at 127 mV. The efficiency also left the EN source
+       out.
+     - A row of the project's own (at most 5 pC from V_RECT for each
+       enable, on the wake testbench). In every receiver testbench, EN is
+       driven by a kit inverter from the source that feeds the NMOS gate
+       inverters, whose power is subtracted.
+     - Both receiver testbenches drive EN this way. The enable-charge row
+       is not built yet and stands in ``signoff/pending``.
+
+Review of the kick capacitor
+----------------------------
+
+C_K changes the block's topology, so one fresh reviewer read the
+specification, the plan and the changed netlist, sizing and receiver
+testbench, and hunted faults. It ran short ngspice probes of the schematic
+with VSW stepped as in the receiver (to VRECT + 0.5 V for 22 ns, then to
+VRECT + Δi_L R_P and down at 0.054 mV/ns, GATE loaded by the 830 um switch),
+and reasoned the rest. It ran no receiver, extraction or mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 14 29 22 22
+
+   * - ID
+     - Kind
+     - Title
+     - Failing case
+     - Fix
+     - Status
+   * - K-1
+     - risk
+     - M is not back when the coil current crosses zero near the threshold EMF
+     - At assertion M fell from 0.689 to 0.418 V at tt and from 0.661 to
+       0.336 V at ss, 85 C, and came within 10 mV of its asserted level
+       after about 350 and 550 ns. From a start of 3.9 mV (a 50 mV EMF), GATE
+       released 356 ns after the zero crossing at tt against 307 ns from a
+       settled M, and 509 against 347 ns at ss, 85 C. At 127 mV M had
+       recovered before the release.
+     - Cancel the kick after a fixed hold shorter than 70 ns, or take the
+       least C_K that holds.
+     - Open. Only the threshold row (a stretch row at tt) is exposed, and
+       its testbench is not built yet.
+   * - K-2
+     - fault
+     - The release in the receiver comes long after the zero crossing
+     - With C_K, the schematic at 127 mV released 209 ns (ff, -40 C) to
+       449 ns (ss, 85 C) after the crossing, and at 261 mV 216 to 371 ns
+       after it. This is the slow COMP slew of the turn-off delay row, not
+       an effect of C_K.
+     - More release current or a second gain stage after COMP.
+     - Open, in ``signoff/pending`` under delay_off and efficiency. The
+       receiver testbenches print the release currents.
+   * - K-3
+     - no fault
+     - DC trip, delay and release testbenches
+     - The DC testbenches see C_K as open. On a release ramp at tt the
+       regeneration through C_K moved the release by 3 ns.
+     - None.
+     - The trip rows of the signoff run.
+   * - K-4
+     - no fault
+     - EN rising and falling
+     - At enable COMP is low and N1 high, so C_K only adds 59 fF to M
+       (about 8% slower settling and about 41 fC for each enable). EN falls
+       only after GATE is high and M_N has closed.
+     - None.
+     - The enable-charge row, not built yet.
+   * - K-5
+     - no fault
+     - The release edge kicks M up
+     - M rose from 0.625 to 0.787 V at tt and returned within about 150 ns.
+       COMP cannot go below VSS through this path.
+     - None.
+     - The receiver testbenches.
+   * - K-6
+     - no fault
+     - M_P's gate edge coupled onto VSW
+     - About 0.3 pF times 1.8 V in 4 ns is about 135 uA, 1.5 mV through
+       R_P, while the coil current holds VSW.
+     - None.
+     - The receiver testbenches.
+   * - K-7
+     - no fault
+     - The hold at the corners
+     - On the probe at 127 mV, tt and every -40 C corner, plus ss and ff at
+       85 C, gave one fall and no release before the zero crossing.
+     - None.
+     - The rows gate_falls and gate_falls_127mv after extraction at every
+       corner.
+   * - K-8
+     - risk
+     - Mismatch and the hold
+     - The DC rows cannot see C_K. Its dynamic effect moves the falling trip
+       down, the safe direction, but the margin over 40 fF was found without
+       mismatch or extraction.
+     - Run receiver_low on mismatch samples at ff, fs and sf, -40 C.
+     - Not run. Listed in ``signoff/pending``.
+   * - K-9
+     - risk
+     - Sizing by gate area is a one-point fit
+     - COMP's lift of M scales with MN1's width, not its area. The dip that
+       is needed depends on the trip, Δi_L R_P and VRECT, and the kick is
+       proportional to VRECT, which ``-vrect`` lets you lower. Nothing
+       checks C_K of the ``-hyst 20m`` block that ``comp -check`` builds.
+     - Size C_K from the dip that it must give,
+       (ΔV_M C_M + C_gd,MN1 ΔV_COMP)/V_RECT, with both capacitances from the
+       tables.
+     - Open. Listed in ``signoff/pending``.
+   * - K-10
+     - risk
+     - N1 is routed across the block
+     - C_K sits beside the mirror, far from the driver, so the full-swing N1
+       crosses the block.
+     - Check the coupling of N1 in the extracted netlist and keep its route
+       off M, G, COMP and PG.
+     - Checked in the extracted netlist of a ``signoff sim`` run of the
+       receiver testbench at tt, on the tree of commit d6d8abb: N1 couples
+       0.7 fF to M, 0.2 fF to G and under 0.01 fF to PG, but 22.3 fF to COMP, and
+       M couples 12.1 fF to COMP and 19.3 fF to NB. The COMP couplings slow
+       the release and stand under delay_off.
+   * - K-11
+     - risk
+     - Two flaws of the receiver testbench
+     - The EN lead of 2 us is fixed and comes from no measured figure, and
+       each microsecond costs about 1.7 uW at tt. The measured window
+       started at exactly one period, where the N-side opening pulse starts
+       1 ns earlier.
+     - Derive the lead from the measured wake-up. Start the window at 1.25
+       periods, an EMF peak where no switch moves.
+     - The window was moved to 1.25 periods. The lead waits for the wake
+       row, in ``signoff/pending`` under wake.
 
 Cases from a second review of the plan
 --------------------------------------

@@ -105,6 +105,42 @@ nothing holds at that moment, and a 16 um mirror lifted COMP high enough to
 pull GATE low for about 40 ns after EN rose. At 8 um COMP peaks at 0.55 V at
 tt and GATE stays high.
 
+Kick capacitor
+--------------
+
+In the receiver, VSW jumps to about VRECT + 0.5 V when M_N opens, and falls to
+VRECT + i_L R_P once GATE has pulled M_P on. That is only 18 to 20 mV at 261
+mV and 6 to 10 mV at 127 mV, below the rising trip, so GATE stays low only
+through the hysteresis. The hysteresis acts through the mirror input M, and M
+is also lifted when COMP rises. COMP swings from 0 to about 2.1 V (above
+VRECT, because VSW is), and the gate-drain capacitance of MN1 lifts M by 60 to
+70 mV. MN1 then sinks several times 2 i_P2, and COMP falls back through the
+first inverter's threshold within about 20 ns. A schematic run of the receiver
+testbench at tt and 261 mV, on the block of commit 70549d2 without C_K, showed
+M rising from 0.676 to 0.749 V as COMP rose, COMP falling from 2.11 to 0.77 V
+over the next 18 ns while VSW - VRECT sat at 18 mV, and GATE rising again
+about 20 ns after it fell.
+
+C_K, a MIM capacitor from N1 to M, pulls M down as COMP rises, because N1
+falls at the same moment. Its top plate is on M and its bottom plate, which
+carries the larger parasitic capacitance, on N1. ``comp`` sizes it at 0.47 fF
+for each um2 of MN1 and MN2 gate, which gives 6.24 um x 6.24 um (59 fF) for
+this block. In schematic runs of the receiver testbench at 127 mV outside CI,
+with the capacitor added by hand to the netlist of commit 70549d2, 25 fF let
+GATE rise again at ff, fs and sf at -40 C and 40 fF held at the six corners
+tried, so 59 fF is about 1.5 times the smallest that held. M then dips by 160
+to 330 mV at assertion. In the probes of the design review (*Design review
+findings*, "Review of the kick capacitor"), with VSW stepped as in the
+receiver near the 50 mV threshold EMF, M came within 10 mV of its level after
+about 350 ns at tt and 550 ns at ss, 85 C. C_K carries no DC current, so the
+trips and the supply current do not change.
+
+Two other mends were tried in the same kind of runs and dropped. Splitting MN1
+so that N1 switches off 2 i_HYST of its sink at COMP let GATE rise again at
+ff, -40 C, because the lift of M remained. A capacitor of 0.6 to 1.35 pF from
+M to VSS held only at 1.35 pF, which also slows M's settling after EN by about
+1.7 us.
+
 Gate driver
 -----------
 
@@ -147,7 +183,7 @@ Measured after extraction
 -------------------------
 
 The table gives each row's worst figure over the nine corners, from
-``signoff run signoff/diode_comparator.toml`` at commit da8a398 on the
+``signoff run signoff/diode_comparator.toml`` at commit d6d8abb on the
 extracted layout (parasitics "rc"). The 3-sigma rows use 40 fixed-seed
 mismatch samples at every corner.
 
@@ -156,31 +192,199 @@ Row                             Limit           Worst       Corner
 ==============================  ==============  ==========  ============
 Supply current, enabled         at most 6 uA    5.05 uA     ff, -40 C
 Supply current, disabled        at most 100 nA  0.17 nA     ff, 85 C
-Turn-on delay                   at most 60 ns   14.1 ns     ss, 85 C
+Turn-on delay                   at most 60 ns   19.4 ns     ss, 85 C
 Rising trip                     5 to 50 mV      20.4 mV     ss, -40 C
-Rising trip, mean - 3 sigma     5 to 50 mV      17.4 mV     ss, -40 C
+Rising trip, mean - 3 sigma     5 to 50 mV      17.6 mV     ss, -40 C
 Hysteresis                      10 to 40 mV     33.0 mV     ff, 85 C
-Hysteresis, mean + 3 sigma      10 to 40 mV     34.9 mV     ff, 85 C
+Hysteresis, mean + 3 sigma      10 to 40 mV     34.7 mV     ff, 85 C
 Falling trip                    at most 0 mV    -4.4 mV     ss, -40 C
-Falling trip, mean + 3 sigma    at most 0 mV    -0.63 mV    ss, -40 C
-Turn-off delay                  at most 100 ns  512.8 ns    ss, 85 C
+Falling trip, mean + 3 sigma    at most 0 mV    -0.91 mV    ss, -40 C
+GATE falls, 261 mV              exactly 1       1           every corner
+GATE falls, 127 mV              exactly 1       1           every corner
+Turn-off delay                  at most 100 ns  564.6 ns    ss, 85 C
 Wake-up time                    at most 1 us    8 us bound  every corner
-Area (bounding box)             20000 um2       15346 um2
+Efficiency, 261 mV              at least 55%    37.7%       ss, 85 C
+Efficiency, 127 mV (stretch)    at least 55%    -10.4%      ss, 85 C
+Area (bounding box)             20000 um2       15424 um2
 ==============================  ==============  ==========  ============
 
 The rising trip climbs from 20.4 mV at -40 C to 27.2 mV at 85 C, while the
 falling trip stays between -4.4 and -5.8 mV, so the hysteresis grows with
-temperature. The falling trip's mean + 3 sigma has 0.63 mV of margin at the
-cold corners, less than the 3 mV that ``comp`` aims at.
+temperature. The falling trip's mean + 3 sigma has 0.91 mV of margin at the
+cold corners, less than the 3 mV that ``comp`` aims at. The turn-on delay rose
+from 14.1 ns (commit da8a398) to 19.4 ns, because C_K and its bottom plate load
+N1.
 
-Two rows of the project's own are not met, and both stand in
-``signoff/pending``. The turn-off delay is 342 to 513 ns, because COMP is
-slewed by the release current 2 (i_P2 - i_HYST), 0.45 uA at tt, through its
-own and its wiring's capacitance. The wake-up row asks for a response within
-60 ns to a step 5 mV above the settled trip, and the core takes 255 to
-372 ns for that on the schematic even with its bias settled, so the wake
-testbench reads its 8 us bound at every corner. The turn-on delay meets its row because the delay
-testbench drives VSW 300 mV past VRECT.
+Two rows of the project's own and both efficiency rows are not met, and all
+stand in ``signoff/pending``. The turn-off delay is 375 to 565 ns, because
+COMP is slewed by the release current 2 (i_P2 - i_HYST), 0.45 uA at tt,
+through its own and its wiring's capacitance. The wake-up row asks for a
+response within 60 ns to a step 5 mV above the settled trip, and the core
+takes 255 to 372 ns for that on the schematic even with its bias settled, so
+the wake testbench reads its 8 us bound at every corner. The efficiency rows
+fail through the late release in the receiver, as the receiver testbench
+section explains. The turn-on delay meets its row because the delay testbench
+drives VSW 300 mV past VRECT.
+
+Receiver testbench
+------------------
+
+The receiver and receiver_low testbenches run one deck,
+``designs/diode_comparator/benches/receiver_body.sp``, at 261 and at
+127 mV peak EMF (``receiver.sp`` and ``receiver_low.sp`` set the EMF and
+include it). The deck holds the coil and EMF at 125 kHz, the switches of the
+stage design point (``build/netlist/stage.spice``), two instances of the
+block fed from VRECT, and a timed ideal controller. Each NMOS switch is driven
+by an inverter of kit devices from its own 1.8 V source, and each M_P is
+driven by GATE of its block.
+
+=====================================  ==========================================
+Controller event                       Time
+=====================================  ==========================================
+EN of a side rises                     ``lead`` (2 us) before that side opens
+M_N of a side opens                    at the EMF's zero crossing
+M_N closes                             once the block has fired and GATE is high
+                                       again, and VSW is below VRECT/2
+EN falls                               when M_N closes
+=====================================  ==========================================
+
+EN is driven by a kit inverter from the source that feeds the NMOS gate
+inverters of its side, so that charge drawn through EN counts as a loss. The
+controller itself is ideal and belongs to the testbench only. The figures are
+averaged over two whole periods that start 1.25 periods after the start, at
+an EMF peak where no switch moves.
+
+==========================  ====================================================
+Figure                      Meaning
+==========================  ====================================================
+``efficiency_pct``          power into VRECT less the power of the NMOS drivers'
+                            sources, over the EMF power
+``p_emf_uw``                power that the EMF delivers
+``p_esr_uw``                loss in the coil's ESR
+``p_switch_n_uw``,          conduction of the NMOS and PMOS channels while their
+``p_switch_p_uw``           gates are on
+``p_body_uw``               conduction of the four switches while their gates
+                            are off, in their body diodes
+``p_drive_n_uw``            power of the NMOS drivers' sources, EN inverters
+                            included
+``p_drive_p_uw``            charge into the M_P gates times VRECT
+``p_blocks_uw``             the blocks' draw from VRECT less ``p_drive_p_uw``
+``p_coil_uw``               change of the coil's stored energy over the window
+``p_rest_uw``               P_EMF less the power into VRECT, the loss parts and
+                            the blocks' draw, which is under 1% of P_EMF
+``gate_falls``              GATE falling edges in one de-energizing period,
+                            one line for each period of either side
+``gate_falls_max``          the largest of them
+``release_ma_min``,         coil current at the last rise of GATE in each
+``release_ma_max``          period, forward positive, the lowest and highest
+==========================  ====================================================
+
+The event figures are read by ``scripts/receiver_events.tcl`` from the
+waveforms that the deck writes. A de-energizing period of a side is the time
+during which its M_N gate is below VRECT/2, and only periods wholly inside the
+measured window count. The script fails when a file, a column or a window
+value is missing or garbled, or when no whole period lies in the window.
+
+At -40 C the disabled blocks left the matrix so ill-conditioned that each
+factorization took four times as long, so the deck ties every node to ground
+through 1 Tohm. In runs of the extracted block outside CI, on the tree of
+commit d6d8abb, that moved the efficiency by less than 0.1 point at tt and at
+ff, -40 C, and cut the run at ff, -40 C from about six minutes to one.
+
+The table gives the receiver's figures after extraction at every corner, from
+``signoff run signoff/diode_comparator.toml`` at commit d6d8abb. GATE falls
+exactly once in every de-energizing period at every corner and both EMFs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Efficiency at 261 mV
+     - P_EMF
+     - Release
+     - Efficiency at 127 mV
+     - P_EMF
+     - Release
+   * - tt
+     - 63.3%
+     - 481 uW
+     - -3.12 mA
+     - 34.4%
+     - 223 uW
+     - -3.12 mA
+   * - ss, -40 C
+     - 67.3%
+     - 452 uW
+     - -2.73 mA
+     - 40.7%
+     - 207 uW
+     - -2.78 mA
+   * - ss, 85 C
+     - 37.7%
+     - 564 uW
+     - -5.03 mA
+     - -10.4%
+     - 272 uW
+     - -4.91 mA
+   * - ff, -40 C
+     - 65.3%
+     - 491 uW
+     - -3.26 mA
+     - 40.8%
+     - 224 uW
+     - -3.12 mA
+   * - ff, 85 C
+     - 58.9%
+     - 509 uW
+     - -3.55 mA
+     - 26.8%
+     - 238 uW
+     - -3.51 mA
+   * - sf, -40 C
+     - 64.5%
+     - 491 uW
+     - -3.26 mA
+     - 39.1%
+     - 219 uW
+     - -3.01 mA
+   * - sf, 85 C
+     - 47.0%
+     - 541 uW
+     - -4.31 mA
+     - 3.6%
+     - 259 uW
+     - -4.29 mA
+   * - fs, -40 C
+     - 65.4%
+     - 483 uW
+     - -3.14 mA
+     - 42.7%
+     - 213 uW
+     - -2.86 mA
+   * - fs, 85 C
+     - 46.1%
+     - 543 uW
+     - -4.37 mA
+     - 2.2%
+     - 260 uW
+     - -4.34 mA
+
+The release column gives the lowest coil current at release, where negative
+means that the current has already reversed. The efficiency row (at least
+55%) fails at ss, sf and fs at 85 C, and the 127 mV row fails everywhere.
+Both failures come from the release, not from the hold. GATE rises 1 to 2 us
+after the coil current crosses zero, with 2.7 to 5.0 mA flowing backward,
+against a peak of 1.86 mA by eq. (6). That current is carried into the next
+half cycle, so P_EMF reaches 452 to 564 uW at 261 mV against 154.8 uW by
+eq. (8), and the ESR and switch losses grow with it. The release is set by
+COMP's slew, which the turn-off delay row measures (375 to 565 ns on the
+release testbench), and at the slower slope of the receiver it takes longer.
+The extracted layout adds to it: COMP's wiring couples 22 fF to N1, which
+kicks COMP up as N1 rises, and 12 fF to M.
+
+In the same runs outside CI, one run takes about 15 s on the schematic at tt,
+and on the extracted netlist about 55 s at tt and 61 s at ff, -40 C, each on
+one core.
 
 Trip testbench
 --------------
@@ -202,7 +406,10 @@ no sweep starts from an operating point at VRECT + 80 mV. At tt that point
 needed gmin stepping from scratch and about 340 Newton steps, as many as the
 rest of the downward walk in 1 mV steps. A window that ends short of its trip widens, and a
 walk that flips before its window, or that reaches a point with GATE outside
-the supply, is repeated in 1 mV steps from the origin.
+the supply, is repeated in 1 mV steps from the origin. The first sweep is
+repeated in 1 mV steps as well when it reaches such a point, which one
+mismatch sample of the extracted block at sf, -40 C needed in the signoff run
+of the tree committed as d6d8abb.
 
 Near a trip the DC solution is ill-conditioned, so the reading depends on the
 steps of the approach as well as on the trip. The bench is therefore compared

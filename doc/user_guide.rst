@@ -416,6 +416,10 @@ The sizing runs in this order:
    than its NMOS by their ratio of currents.
 7. The nulling resistor R_C is 1/g_m of MR, with g_m/I_D at its
    weak-inversion limit.
+8. The kick capacitor C_K, a MIM capacitor from N1 to M, is 0.47 fF for
+   each um2 of MN1 and MN2 gate. It pulls M down as COMP rises, so that the
+   lift of M through MN1's drain cannot undo the assertion in the receiver
+   (see *Diode-switch comparator*, "Kick capacitor").
 
 =========  ============  =====================================================
 Branch     Share of I_0  Device
@@ -465,7 +469,7 @@ the predicted falling trip is positive at any corner, because M_P is then
 released while the coil current still flows forward, when the falling trip's
 mean + 3 sigma is above −3 mV, and when the hysteresis exceeds 37 mV.
 
-The report at the signed-off point, from ``make comp`` at commit da8a398, is
+The report at the signed-off point, from ``make comp`` at commit d6d8abb, is
 below. ``sig`` is the predicted sigma of each trip from mismatch,
 ``fall+3s`` the falling trip's mean + 3 sigma, ``i_COMP`` the release
 current 2·(i_P2 − i_HYST) that slews COMP, and ``i_L`` the coil current at
@@ -482,6 +486,7 @@ W_pair      26.22 um      MP1 and MP2 each, L = 2 um, four fingers
 L_NB        16 um         the NMOS devices on NB
 R_C         51.01 kΩ      two segments, 1/g_m of MR
 GATE load   2.58 pC       Q_G of M_P at the stage design point
+C_K         59.4 fF       N1 to M, 0.47 fF for each um2 of MN1 and MN2 gate
 I3N, I3P    4.045, 14.44  um, for a 4 ns GATE edge at tt
 ==========  ============  ====================================================
 
