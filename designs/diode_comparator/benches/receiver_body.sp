@@ -3,8 +3,9 @@
 * Timing of the ideal controller
 .param period={1/coil_f0} lead=2u guard=20n periods=2
 
-* Measure whole periods that start at an EMF peak, where no switch moves
-.param measure_from={1.25*period} measure_to={measure_from+periods*period}
+* Measure whole periods after the first two, from an EMF peak, where no
+* switch moves
+.param measure_from={2.25*period} measure_to={measure_from+periods*period}
 .csparam measure_from={measure_from} measure_to={measure_to} vdd={vdd} coil_rs={coil_rs} coil_ls={coil_ls}
 
 * Coil and EMF
