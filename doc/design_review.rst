@@ -455,11 +455,12 @@ and reasoned the rest. It ran no receiver, extraction or mismatch.
      - The EN lead of 2 us is fixed and comes from no measured figure, and
        each microsecond costs about 1.7 uW at tt. The measured window
        started at exactly one period, where the N-side opening pulse starts
-       1 ns earlier.
-     - Derive the lead from the measured wake-up. Start the window at 1.25
-       periods, an EMF peak where no switch moves.
-     - The window was moved to 1.25 periods. The lead waits for the wake
-       row, in ``signoff/pending`` under wake.
+       1 ns earlier, and the efficiency is defined after the first two
+       periods.
+     - Derive the lead from the measured wake-up. Start the window at an
+       EMF peak, where no switch moves, after the first two periods.
+     - The window now runs from 2.25 to 4.25 periods (commit 98322e1). The
+       lead waits for the wake row, in ``signoff/pending`` under wake.
 
 Cases from a second review of the plan
 --------------------------------------

@@ -183,7 +183,7 @@ Measured after extraction
 -------------------------
 
 The table gives each row's worst figure over the nine corners, from
-``signoff run signoff/diode_comparator.toml`` at commit d6d8abb on the
+``signoff run signoff/diode_comparator.toml`` at commit 98322e1 on the
 extracted layout (parasitics "rc"). The 3-sigma rows use 40 fixed-seed
 mismatch samples at every corner.
 
@@ -203,8 +203,8 @@ GATE falls, 261 mV              exactly 1       1           every corner
 GATE falls, 127 mV              exactly 1       1           every corner
 Turn-off delay                  at most 100 ns  564.6 ns    ss, 85 C
 Wake-up time                    at most 1 us    8 us bound  every corner
-Efficiency, 261 mV              at least 55%    37.7%       ss, 85 C
-Efficiency, 127 mV (stretch)    at least 55%    -10.4%      ss, 85 C
+Efficiency, 261 mV              at least 55%    40.2%       ss, 85 C
+Efficiency, 127 mV (stretch)    at least 55%    -8.0%       ss, 85 C
 Area (bounding box)             20000 um2       15424 um2
 ==============================  ==============  ==========  ============
 
@@ -251,8 +251,8 @@ EN falls                               when M_N closes
 EN is driven by a kit inverter from the source that feeds the NMOS gate
 inverters of its side, so that charge drawn through EN counts as a loss. The
 controller itself is ideal and belongs to the testbench only. The figures are
-averaged over two whole periods that start 1.25 periods after the start, at
-an EMF peak where no switch moves.
+averaged over the two whole periods after the first two, from 2.25 periods
+after the start, an EMF peak where no switch moves.
 
 ==========================  ====================================================
 Figure                      Meaning
@@ -292,7 +292,7 @@ commit d6d8abb, that moved the efficiency by less than 0.1 point at tt and at
 ff, -40 C, and cut the run at ff, -40 C from about six minutes to one.
 
 The table gives the receiver's figures after extraction at every corner, from
-``signoff run signoff/diode_comparator.toml`` at commit d6d8abb. GATE falls
+``signoff run signoff/diode_comparator.toml`` at commit 98322e1. GATE falls
 exactly once in every de-energizing period at every corner and both EMFs.
 
 .. list-table::
@@ -306,85 +306,87 @@ exactly once in every de-energizing period at every corner and both EMFs.
      - P_EMF
      - Release
    * - tt
-     - 63.3%
+     - 64.3%
      - 481 uW
      - -3.12 mA
-     - 34.4%
-     - 223 uW
-     - -3.12 mA
+     - 37.9%
+     - 224 uW
+     - -3.10 mA
    * - ss, -40 C
-     - 67.3%
-     - 452 uW
+     - 68.2%
+     - 453 uW
      - -2.73 mA
-     - 40.7%
-     - 207 uW
-     - -2.78 mA
+     - 44.7%
+     - 208 uW
+     - -2.75 mA
    * - ss, 85 C
-     - 37.7%
-     - 564 uW
-     - -5.03 mA
-     - -10.4%
+     - 40.2%
+     - 565 uW
+     - -5.01 mA
+     - -8.0%
      - 272 uW
-     - -4.91 mA
+     - -4.90 mA
    * - ff, -40 C
      - 65.3%
      - 491 uW
      - -3.26 mA
-     - 40.8%
+     - 41.1%
      - 224 uW
      - -3.12 mA
    * - ff, 85 C
-     - 58.9%
+     - 60.0%
      - 509 uW
      - -3.55 mA
-     - 26.8%
-     - 238 uW
-     - -3.51 mA
+     - 29.7%
+     - 239 uW
+     - -3.50 mA
    * - sf, -40 C
-     - 64.5%
+     - 64.7%
      - 491 uW
      - -3.26 mA
-     - 39.1%
-     - 219 uW
+     - 41.7%
+     - 220 uW
      - -3.01 mA
    * - sf, 85 C
-     - 47.0%
-     - 541 uW
-     - -4.31 mA
-     - 3.6%
+     - 51.7%
+     - 542 uW
+     - -4.24 mA
+     - 12.8%
      - 259 uW
-     - -4.29 mA
+     - -4.21 mA
    * - fs, -40 C
-     - 65.4%
+     - 65.7%
      - 483 uW
      - -3.14 mA
-     - 42.7%
+     - 44.0%
      - 213 uW
      - -2.86 mA
    * - fs, 85 C
-     - 46.1%
-     - 543 uW
-     - -4.37 mA
-     - 2.2%
-     - 260 uW
-     - -4.34 mA
+     - 50.9%
+     - 544 uW
+     - -4.28 mA
+     - 11.4%
+     - 261 uW
+     - -4.26 mA
 
 The release column gives the lowest coil current at release, where negative
 means that the current has already reversed. The efficiency row (at least
 55%) fails at ss, sf and fs at 85 C, and the 127 mV row fails everywhere.
-Both failures come from the release, not from the hold. GATE rises 1 to 2 us
-after the coil current crosses zero, with 2.7 to 5.0 mA flowing backward,
+Both failures come from the release, not from the hold. GATE rises 0.5 to
+0.9 us after the coil current crosses zero (498 ns at ss, -40 C, 566 ns at
+tt and 906 ns at ss, 85 C at 261 mV), with 2.7 to 5.0 mA flowing backward,
 against a peak of 1.86 mA by eq. (6). That current is carried into the next
-half cycle, so P_EMF reaches 452 to 564 uW at 261 mV against 154.8 uW by
+half cycle, so P_EMF reaches 453 to 565 uW at 261 mV against 154.8 uW by
 eq. (8), and the ESR and switch losses grow with it. The release is set by
 COMP's slew, which the turn-off delay row measures (375 to 565 ns on the
 release testbench), and at the slower slope of the receiver it takes longer.
 The extracted layout adds to it: COMP's wiring couples 22 fF to N1, which
 kicks COMP up as N1 rises, and 12 fF to M.
 
-In the same runs outside CI, one run takes about 15 s on the schematic at tt,
-and on the extracted netlist about 55 s at tt and 61 s at ff, -40 C, each on
-one core.
+In the same runs outside CI, which simulated 3.25 periods, one run took about
+15 s on the schematic at tt, and on the extracted netlist about 55 s at tt and
+61 s at ff, -40 C, each on one core. The testbench now simulates 4.25
+periods, because the efficiency is measured after the first two.
 
 Trip testbench
 --------------
