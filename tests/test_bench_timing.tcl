@@ -132,3 +132,61 @@ check bench_timing_wake_schematic {
     expect {[dict get $figures wake_ns] >= 15.625 && [dict get $figures wake_ns] <= 8000} \
         "wake outside the delay range"
 }
+
+# Read the enable charge of stand-ins just inside and just past the 5 pC row
+#
+# Each stand-in charges a capacitor to VRECT through 100 kohm once EN is
+# high, so one enable draws C times 1.8 V and the steady current is only a
+# 1 Pohm leak.
+foreach {cell charge} {
+    enable_4p9pc 4.9
+    enable_5p1pc 5.1
+} {
+    puts "wake bench on $cell"
+    check bench_timing_$cell {
+        set figures [timing_figures $cell $wake [file join $cases $cell.spice] {enable_charge_pc wake_ns}]
+        expect_within $figures enable_charge_pc $charge 0.01
+        if {$charge < 5} {
+            expect {[dict get $figures enable_charge_pc] <= 5} "a charge below 5 pC must meet the row"
+        } else {
+            expect {[dict get $figures enable_charge_pc] > 5} "a charge above 5 pC must fail the row"
+        }
+    }
+}
+
+# Credit nothing for a start below the steady current
+#
+# The stand-in draws nothing for 2 us and then 1 uA, so 2 pC less than the
+# steady current over the window, which must read 0 and not -2 pC.
+check bench_timing_enable_slow {
+    set figures [timing_figures enable_slow $wake [file join $cases enable_slow.spice] {enable_charge_pc wake_ns}]
+    expect_within $figures enable_charge_pc 0 0.01
+}
+
+# Read the bound where the supply current has not settled
+#
+# The stand-ins' current rises linearly, so that the mean of the eighth
+# microsecond is 0.9% and 1.1% above that of the seventh.
+foreach {cell settled} {
+    enable_drift_0p9 1
+    enable_drift_1p1 0
+} {
+    check bench_timing_$cell {
+        set figures [timing_figures $cell $wake [file join $cases $cell.spice] {enable_charge_pc wake_ns}]
+        if {$settled} {
+            expect {[dict get $figures enable_charge_pc] < 1} "a settled current must not read the bound"
+        } else {
+            expect_within $figures enable_charge_pc 1000 1e-9
+        }
+    }
+}
+
+# Fail where the supply current is missing
+#
+# A copy of the wake bench names its supply Vsupply, so i(vrect) does not
+# exist and ngspice stops the run.
+check_error bench_timing_enable_no_supply {
+    set deck [file join [elver::ngspice::folder test_bench_timing_enable_no_supply_deck] wake.sp]
+    elver::cli::write_file $deck [string map {Vrect Vsupply} [slurp $wake]]
+    timing_figures enable_no_supply $deck [file join $cases enable_4p9pc.spice] {enable_charge_pc wake_ns}
+} "*in run */test_bench_timing_enable_no_supply"

@@ -91,6 +91,45 @@ foreach {name predicted simulated} {
     } "trip '*' is not a number"
 }
 
+# Judge the turn-off check just inside and just past 30%, in both senses
+foreach {name predicted simulated pass} {
+    release_inside_high 129.0 100.0 1
+    release_past_high   131.0 100.0 0
+    release_twice       200.0 100.0 0
+    release_inside_low   71.0 100.0 1
+    release_past_low     69.0 100.0 0
+} {
+    check comp_judge_$name {
+        expect_equal [dict get [elver::comp::judge_release $predicted $simulated] pass] $pass
+    }
+}
+
+foreach {name predicted simulated} {
+    release_garbled  180 1x8
+    release_nan      nan 180
+    release_zero     180 0
+} {
+    check_error comp_judge_$name {
+        elver::comp::judge_release $predicted $simulated
+    } "turn-off delay '*' is not a positive number"
+}
+
+# Find the release time of a hand-sized case
+#
+# With the net current I (1 - exp(-t/tau)), tau = n U_T / s, and a charge
+# far below I tau, the release takes sqrt(2 Q tau / I). At Q = 1 fC, I =
+# 0.5 uA, n U_T = 35 mV and 0.1 mV/ns, tau is 350 ns and the time 37.4 ns.
+check comp_release_time_hand {
+    set time [elver::comp::release_time 1e-15 0.5e-6 1e5 0.035]
+    expect_near $time [expr {sqrt(2 * 1e-15 * 350e-9 / 0.5e-6)}] 0.03
+}
+check comp_release_time_none {
+    expect_equal [elver::comp::release_time 0 0.5e-6 1e5 0.035] 0.0
+}
+check_error comp_release_time_never {
+    elver::comp::release_time 1e-9 1e-12 1e5 0.035
+} "the release takes longer than *"
+
 # Warn on a positive falling trip and on a wide window
 proc corners_with {fall sigma hysteresis} {
     set result {}

@@ -153,6 +153,11 @@ namespace eval elver::comp {
 
     # Limit of the trip check, in mV
     variable check_tolerance 10.0
+
+    # Ramp of the release bench, in V/s, and the limit of the turn-off
+    # check, as a share of the simulated delay
+    variable release_slope 1e5
+    variable release_tolerance 0.3
 }
 
 # Read and check the options
@@ -978,9 +983,163 @@ proc elver::comp::main {args} {
         puts "comp: wrote $written"
     }
 
+    # Predict the turn-off delay at every corner
+    set release [release_delays $inputs $design $tables $sizing]
+    puts [release_report $release]
+    dict set design release $release
+
     if {[dict get $inputs check]} {
         check $inputs $design $sizing
     }
+}
+
+# Capacitance of COMP at tt, from a small-signal run of the sized block
+#
+# The block is written flat, so that a source can hold COMP at a level and
+# read its charging current. VSW sits at the falling trip, and COMP is held
+# midway through its swing. Near the inverter's threshold the inverter's gain
+# multiplies its gate-drain capacitance, and near the top MP1 enters triode,
+# but the release crosses both quickly.
+proc elver::comp::comp_capacitance {inputs sizing fall level} {
+    set folder [elver::ngspice::folder comp_capacitance]
+    set vrect [dict get $inputs vrect]
+    set lines [Flat $sizing "COMP capacitance at tt"]
+    lappend lines "Vrect VRECT 0 $vrect" "Ven EN 0 $vrect" "Vsw VSW 0 dc [expr {$vrect + $fall}]" \
+        "Vtest COMP 0 dc $level ac 1" \
+        ".nodeset v(PG)=0.9 v(NB)=0.7 v(X)=0.75 v(E)=0.75 v(G)=1.1 v(SU)=0.3 v(M)=1.0" \
+        ".control" "set num_threads=1" "ac lin 1 1meg 1meg" \
+        "let c_comp = -imag(i(vtest)) / (2 * pi * 1e6)" "print c_comp" ".endc" ".end"
+    elver::cli::write_file [file join $folder comp.sp] "[join $lines \n]\n"
+    set figures [elver::ngspice::values [elver::ngspice::run $folder comp.sp] c_comp $folder]
+    set capacitance [dict get $figures c_comp]
+    if {$capacitance <= 0} {
+        elver::ngspice::run_error "COMP capacitance reads [elver::units::format $capacitance]F in run $folder"
+    }
+    return $capacitance
+}
+
+# Level of COMP at tt with VSW 10 mV above the falling trip and GATE asserted
+proc elver::comp::comp_high {inputs sizing fall} {
+    set folder [elver::ngspice::folder comp_high]
+    set vrect [dict get $inputs vrect]
+    set lines [Flat $sizing "COMP level at tt"]
+    lappend lines "Vrect VRECT 0 $vrect" "Ven EN 0 $vrect" "Vsw VSW 0 dc [expr {$vrect + $fall + 10e-3}]" \
+        ".nodeset v(PG)=0.9 v(NB)=0.7 v(X)=0.75 v(E)=0.75 v(G)=1.1 v(SU)=0.3 v(M)=0.65 v(COMP)=1.5 v(N1)=0 v(N2)=$vrect v(GATE)=0" \
+        ".control" "set num_threads=1" "op" "let comp_high = v(COMP)" "let gate_low = v(GATE)" \
+        "print comp_high gate_low" ".endc" ".end"
+    elver::cli::write_file [file join $folder comp.sp] "[join $lines \n]\n"
+    set figures [elver::ngspice::values [elver::ngspice::run $folder comp.sp] {comp_high gate_low} $folder]
+    if {[dict get $figures gate_low] > $vrect / 2} {
+        elver::ngspice::run_error "GATE is not asserted 10 mV above the falling trip in run $folder"
+    }
+    return [dict get $figures comp_high]
+}
+
+# Write the sized block flat, with VSS as ground
+proc elver::comp::Flat {sizing title} {
+    set lines [list "* $title"]
+    lappend lines {*}[elver::kit::includes tt] ".temp 27"
+    foreach {name model pins params} [instances $sizing] {
+        set words [list $name {*}[string map {VSS 0} $pins] $model]
+        foreach {key value} $params {
+            lappend words $key=$value
+        }
+        lappend lines [join $words " "]
+    }
+    return $lines
+}
+
+# Input threshold of the first driver inverter at one corner
+proc elver::comp::inverter_threshold {tables point sizing vrect} {
+    set width_n [elver::sizing::value $sizing I1N w]
+    set width_p [elver::sizing::value $sizing I1P w]
+    set low 0.0
+    set high $vrect
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        set pull_down [elver::lut::value [dict get $tables n] id [dict merge $point \
+            [dict create vgs $middle vds [expr {$vrect / 2}] vsb 0 w $width_n]]]
+        set pull_up [elver::lut::value [dict get $tables p] id [dict merge $point \
+            [dict create vgs [expr {$vrect - $middle}] vds [expr {$vrect / 2}] vsb 0 w $width_p]]]
+        if {$pull_down > $pull_up} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+# Time for a ramp below the falling trip to pull COMP to the first inverter
+#
+# Past the trip, MP1's current falls as exp(-s t / (n U_T)) from the release
+# current that MN1 sinks, so the net current into COMP rises toward the
+# release current. The delay is when its integral has moved COMP from its
+# high level down to the inverter's threshold.
+proc elver::comp::release_time {charge current slope slope_voltage} {
+    if {$charge <= 0} {
+        return 0.0
+    }
+    set step 1e-10
+    set time 0.0
+    set moved 0.0
+    for {set count 0} {$count < 200000} {incr count} {
+        set time [expr {$time + $step}]
+        set moved [expr {$moved + $step * $current * (1 - exp(-$slope * $time / $slope_voltage))}]
+        if {$moved >= $charge} {
+            return $time
+        }
+    }
+    error "the release takes longer than [format %.3g [expr {$time * 1e9}]] ns"
+}
+
+# Predicted turn-off delay at every corner, for the release bench's 0.1 mV/ns
+proc elver::comp::release_delays {inputs design tables sizing} {
+    variable corners
+    variable release_slope
+    set vrect [dict get $inputs vrect]
+    set tt [dict get $design corners tt]
+    set high_tt [comp_high $inputs $sizing [dict get $tt fall]]
+    set level [expr {($high_tt + [inverter_threshold $tables {corner tt temp 27} $sizing $vrect]) / 2}]
+    set capacitance [comp_capacitance $inputs $sizing [dict get $tt fall] $level]
+    set pair [dict get $tables pair]
+    set width [dict get $design width]
+    set result [dict create capacitance $capacitance]
+    dict for {name values} [dict get $design corners] {
+        lassign [dict get $corners $name] process temp
+        set point [dict create corner $process temp $temp]
+        set current [dict get $values irelease]
+        set lookup [dict merge $point [dict create w $width id $current vds 0.9 vsb [expr {-[dict get $values fall]}]]]
+        dict set lookup vgs [elver::lut::vgs $pair $lookup]
+        set slope_voltage [expr {1.0 / [elver::lut::gm_id $pair $lookup]}]
+        set threshold [inverter_threshold $tables $point $sizing $vrect]
+
+        # Move COMP's high level of tt with VSW, which follows the falling trip
+        set high [expr {$high_tt + [dict get $values fall] - [dict get $tt fall] - 4 * ([Thermal $temp] - [Thermal 27])}]
+        set charge [expr {$capacitance * ($high - $threshold)}]
+        dict set result $name [dict create threshold $threshold high $high delay \
+            [release_time $charge $current $release_slope $slope_voltage]]
+    }
+    return $result
+}
+
+# Thermal voltage at a temperature in C
+proc elver::comp::Thermal {temp} {
+    return [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+}
+
+# Lay out the turn-off prediction
+proc elver::comp::release_report {release} {
+    set lines [list [format "comp: COMP capacitance %s at tt, turn-off delay for a 0.1 mV/ns ramp:" \
+        [Show [dict get $release capacitance] F]]]
+    dict for {name values} $release {
+        if {$name eq "capacitance"} {
+            continue
+        }
+        lappend lines [format "  %-8s COMP high %5.3f V  threshold %5.3f V  t_off %6.1f ns" $name \
+            [dict get $values high] [dict get $values threshold] [expr {[dict get $values delay] * 1e9}]]
+    }
+    return [join $lines \n]
 }
 
 # Raise an error that the dispatcher reports with exit status 1
@@ -1038,5 +1197,31 @@ proc elver::comp::check {inputs design sizing} {
     if {![dict get $verdict pass]} {
         check_error [format "comp -check failed: the simulated rising trip is %+.2f mV from the prediction, more than 10 mV" [dict get $verdict off]]
     }
+
+    # Run the release bench and compare the turn-off delay
+    set bench [file join $root designs diode_comparator benches release.sp]
+    elver::cli::write_file [file join $folder release.sp] [elver::ngspice::bench_deck $bench $netlist tt 27 "" [list $switch]]
+    puts "comp -check: release bench on the schematic at tt, 27 C"
+    flush stdout
+    set figures [elver::ngspice::values [elver::ngspice::run $folder release.sp] delay_off_ns $folder]
+    set predicted [expr {[dict get $design release tt delay] * 1e9}]
+    set verdict [judge_release $predicted [dict get $figures delay_off_ns]]
+    puts [format "comp -check: turn-off     predicted %7.1f ns, simulated %7.1f ns, %+5.1f%%" \
+        $predicted [dict get $figures delay_off_ns] [expr {[dict get $verdict off] * 100}]]
+    if {![dict get $verdict pass]} {
+        check_error [format "comp -check failed: the predicted turn-off delay is %+.1f%% from the simulated one, more than 30%%" [expr {[dict get $verdict off] * 100}]]
+    }
     puts "comp -check: pass"
+}
+
+# Judge a predicted turn-off delay against the simulated one, both in ns
+proc elver::comp::judge_release {predicted simulated} {
+    variable release_tolerance
+    foreach value [list $predicted $simulated] {
+        if {![string is double -strict $value] || [string match -nocase *n* $value] || $value <= 0} {
+            error "turn-off delay '$value' is not a positive number"
+        }
+    }
+    set off [expr {($predicted - $simulated) / $simulated}]
+    return [dict create off $off pass [expr {abs($off) <= $release_tolerance}]]
 }

@@ -1,7 +1,9 @@
 * receiver with two diode comparators
 
-* Timing of the ideal controller
-.param period={1/coil_f0} lead=2u guard=20n periods=2
+* Timing of the ideal controller. The EN lead is the shortest of 1, 2, 2.5
+* and 3 us at which the efficiency row held at every corner after extraction,
+* because the reference is still settling 2 us after EN.
+.param period={1/coil_f0} lead=3u guard=20n periods=2
 
 * Measure whole periods after the first two, from an EMF peak, where no
 * switch moves

@@ -83,6 +83,29 @@ alter Vorigin dc = 0
 alter Vknee dc = 1000
 alter Vstep dc = 0
 
+* Measure the charge that one enable draws from VRECT beyond the steady
+* current, with VSW held 80 mV below VRECT. EN rises at 10 ns, and the
+* steady current is the mean of the last microsecond of 8 us. Only current
+* above the steady one counts, because a block that starts slowly would
+* otherwise be credited with what it did not draw. A current that still
+* moves by more than 1% between the last two microseconds has not settled,
+* so the bench prints 1000 pC, which fails the row.
+alter @Ven[pwl] = [ 0 0 10n 0 11n $vdd ]
+alter @Vjump[pwl] = [ 0 -0.08 1n -0.08 ]
+tran 2n 8010n
+let supply = -i(vrect)
+meas tran steady avg supply from=7010n to=8010n
+meas tran before avg supply from=6010n to=7010n
+let above = (supply - steady) * (supply gt steady) * (time gt 10n)
+meas tran excess integ above from=10n to=8010n
+let enable_charge_pc = excess * 1e12
+if abs(before - steady) gt 0.01 * abs(steady) + 1e-12
+  echo "note: the supply current has not settled 8 us after EN rose"
+  let enable_charge_pc = 1000
+end
+print enable_charge_pc
+destroy
+
 * Test the top of the range, 8 us, and then halve the bracket nine times,
 * down to 15.6 ns. The bisection assumes that a block woken at one delay is
 * woken at every longer one, that is, the bias settles without an overshoot

@@ -29,7 +29,7 @@ A command that is not built yet prints one line on stderr, writes nothing and ex
 | Exit status | Meaning |
 |---|---|
 | 0 | the command finished |
-| 1 | a simulation failed, and the message names its run folder, or the width sweep of `stage -check` or the trip check of `comp -check` failed |
+| 1 | a simulation failed, and the message names its run folder, or the width sweep of `stage -check` or the trip or turn-off check of `comp -check` failed |
 | 2 | a missing value, a garbled number, an unknown option or command, a device that the kit does not have, or a length below the device minimum (0.45 um for both hv devices), and nothing is written |
 
 Every ngspice run has its own folder, `build/runs/NAME`, which holds the deck, a copy of the kit's `.spiceinit` and the output in `ngspice.out`. ngspice is run there with `PDK=ihp-sg13g2` and one thread. A run fails on a non-zero exit or on any line of output that begins with `Error`.
@@ -44,7 +44,7 @@ Every ngspice run has its own folder, `build/runs/NAME`, which holds the deck, a
 | `make schematic` | writes the committed xschem schematic and symbol from the committed sizing, as `comp` does |
 | `make layout` | runs the Magic layout script and writes `build/gds/diode_comparator.gds` and `build/lef/diode_comparator.lef` |
 | `make stage` | builds the tables of both devices at 0.45 um if they are missing, writes the default stage design point to `build/receiver/stage.tcl` and runs its width sweep (`-check`) |
-| `make comp` | builds the `sg13_hv_pmos` table at 2 um if it is missing, sizes the comparator at `-hyst 30m` into `build/comp/sizing.tcl` (the signed-off point) and at `-hyst 20m` into `build/comp/hyst_20m/`, each with its trip check (`-check`) |
+| `make comp` | builds the `sg13_hv_pmos` table at 2 um if it is missing, sizes the comparator at `-hyst 30m` into `build/comp/sizing.tcl` (the signed-off point) and at `-hyst 20m` into `build/comp/hyst_20m/`, each with its trip and turn-off checks (`-check`) |
 | `make sizing` | rewrites the committed sizing, schematic and symbol at the signed-off point (`-trip 25m -hyst 30m`), after a change of `comp`; the comparator faults run it on their copies |
 | `make views` | copies the rebuilt schematic, symbol and LEF over the committed ones, after a change of sizing or layout |
 | `make test` | `tclsh tests/run.tcl` |
