@@ -335,8 +335,9 @@ let GATE rise again 17 to 26 ns after it fell.
        enable, on the wake testbench). In every receiver testbench, EN is
        driven by a kit inverter from the source that feeds the NMOS gate
        inverters, whose power is subtracted.
-     - Both receiver testbenches drive EN this way. The enable-charge row
-       is not built yet and stands in ``signoff/pending``.
+     - Both receiver testbenches drive EN this way. The row enable_charge
+       on the wake testbench reads 13.5 to 17.7 pC after extraction (commit
+       de06c80) and stands in ``signoff/pending``.
 
 Review of the kick capacitor
 ----------------------------
@@ -395,7 +396,7 @@ and reasoned the rest. It ran no receiver, extraction or mismatch.
        (about 8% slower settling and about 41 fC for each enable). EN falls
        only after GATE is high and M_N has closed.
      - None.
-     - The enable-charge row, not built yet.
+     - The row enable_charge.
    * - K-5
      - no fault
      - The release edge kicks M up
@@ -460,7 +461,110 @@ and reasoned the rest. It ran no receiver, extraction or mismatch.
      - Derive the lead from the measured wake-up. Start the window at an
        EMF peak, where no switch moves, after the first two periods.
      - The window now runs from 2.25 to 4.25 periods (commit 98322e1). The
-       lead waits for the wake row, in ``signoff/pending`` under wake.
+       lead is 3 us, the shortest of 1, 2, 2.5 and 3 us at which the
+       efficiency row held at every corner (commit de06c80).
+
+Review of the COMP clamp
+------------------------
+
+A clamp of two diode-connected NMOS on COMP was tried for the turn-off
+delay, and the wake testbench gained the enable-charge measurement. One fresh
+reviewer read the changed netlist, ``comp`` and both testbenches, and ran the
+supply, trip, release and wake testbenches and plain DC sweeps on the
+schematic with and without the clamp. The clamp was dropped, and the
+findings that still bear on the block are kept here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 14 29 22 22
+
+   * - ID
+     - Kind
+     - Title
+     - Failing case
+     - Fix
+     - Status
+   * - C-1
+     - fault
+     - The clamp breaks the enabled supply current
+     - With VSW at VRECT + 100 mV the clamp holds COMP low, so MP1 stays
+       saturated and draws its whole current from VSW: 7.93 uA at ff, -40 C
+       and 6.83 uA at fs, -40 C against 6 uA (5.05 uA without the clamp).
+     - Limit the clamp's current with an NMOS on NB (about 0.25 I_0).
+     - The clamp is not in the block. The signoff run of the working tree
+       with it read 7.92 uA at ff, -40 C.
+   * - C-2
+     - fault
+     - A jump of the trip testbench reads as a trip
+     - With the clamp, the trip testbench read 18.2 mV at ss, -40 C, where a
+       plain 0.1 mV sweep stays released up to 20.5 mV. The walk jumped from
+       COMP = 0.118 V straight to the asserted state.
+     - Reject a flip whose previous step has COMP far below the inverter's
+       threshold, and walk that span again in smaller steps.
+     - Open. Without the clamp the testbench reads 20.5 mV there. Listed in
+       ``signoff/pending``.
+   * - C-3
+     - risk
+     - The clamp leaks at the threshold
+     - 6 to 15 nA at ff, 85 C, which moved the falling trip from -5.2 to
+       -4.6 mV.
+     - Run trip_fall_3sigma at the hot corners before any clamp is signed
+       off.
+     - Closed with the clamp dropped.
+   * - C-4
+     - risk
+     - COMP's asserted level depends on the overdrive
+     - With the clamp, COMP sat at 1.44 V at tt and 1.66 V at ss, -40 C with
+       VSW 10 mV above the falling trip, and at 1.67 and 1.79 V 30 mV above
+       it.
+     - Reference the clamp to the inverter's threshold.
+     - Closed with the clamp dropped.
+   * - C-5
+     - fault
+     - The turn-off prediction is checked where it cannot fail
+     - ``comp`` takes COMP's capacitance from the schematic (about 24 fF),
+       while the extracted COMP has about 75 fF, 22.3 fF of it to N1, which
+       swings against COMP. The check runs at tt on the schematic only, so it
+       passes while the extracted delays are 2 to 2.6 times longer.
+     - Take COMP's capacitance from the extracted netlist, with the
+       couplings weighted by their swing, and judge one hot and one cold
+       corner as well.
+     - Open. Listed in ``signoff/pending``.
+   * - C-6
+     - risk
+     - The enable charge could go negative
+     - A start-up that settles from below read -7 pC over 8 us and would
+       have passed the row although it failed in the receiver.
+     - Count only current above the steady one.
+     - Fixed: the testbench integrates only the current above the steady
+       current. The case ``bench_timing_enable_slow`` reads 0 pC for a
+       stand-in that draws 2 pC less than steady.
+   * - C-7
+     - fault
+     - The enable charge is far over its row
+     - 14.1 pC at tt, 13.3 pC at ff, -40 C and 15.3 pC at ss, 85 C on the
+       schematic, against 5 pC. The current peaks at 69 uA at tt and 96 uA
+       at ff, -40 C, and 11 of the 14 pC arrive in the first 0.5 us.
+     - Limit PG's pull-down current to about 10 uA, about 3 pC expected.
+     - Open. Listed in ``signoff/pending`` with three attempts.
+   * - C-8
+     - suggestion
+     - A path to a 100 ns turn-off delay
+     - On the 0.1 mV/ns ramp the delay goes as sqrt(2 Q n U_T / (I_rel s)).
+       From about 300 ns to 100 ns, Q/I_rel must shrink nine times, and
+       I_rel alone would need about 1.4 uA, which the 6 uA row cannot hold.
+     - Place I1 beside the drains of MP1 and MN1, shield N1 and N2 from
+       COMP (about 25 fF on COMP and under 3 fF to N1), and add the
+       current-limited clamp of C-1 about 0.15 V above I1's threshold. About
+       4 fC and 80 ns at tt, for about 0.2 uA.
+     - Open. Listed in ``signoff/pending`` under delay_off.
+   * - C-9
+     - no fault
+     - The hold in the receiver and EN falling with GATE asserted
+     - None found. MDC discharges COMP when EN falls whatever the clamp
+       does, and the clamp is off at enable.
+     - None.
+     - The rows gate_falls and gate_falls_127mv.
 
 Cases from a second review of the plan
 --------------------------------------

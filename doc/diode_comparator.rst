@@ -141,6 +141,70 @@ ff, -40 C, because the lift of M remained. A capacitor of 0.6 to 1.35 pF from
 M to VSS held only at 1.35 pF, which also slows M's settling after EN by about
 1.7 us.
 
+Turn-off delay
+--------------
+
+Once VSW falls through the falling trip, MP1's current falls below the
+release current I_rel = 2 (i_P2 - i_HYST) that MN1 sinks, and the difference
+pulls COMP from its asserted level (about 1.76 V at tt, near VSW) down to the
+first inverter's threshold (0.85 to 0.95 V). On the release testbench's ramp
+of 0.1 mV/ns the difference grows only as fast as the overdrive, so the delay
+goes as the square root of COMP's charge over I_rel. ``comp`` predicts it at
+every corner (``comp -check`` holds it within 30% of the schematic at tt, see
+the user guide). Schematic runs outside CI read 152 ns at ff, -40 C, 183 ns
+at tt and 219 ns at ss, 85 C. After extraction COMP carries about 50 fF more, 22 fF of it
+coupled to N1, which swings against COMP, and 12 fF to M, and the signoff run
+reads 375 to 565 ns against the row's 100 ns.
+
+Three mends were tried outside CI, and none stays in the block.
+
+1. A clamp of two diode-connected NMOS (0.5 um x 1 um each) from COMP to
+   VSS held COMP near 1.4 V at tt. After extraction the turn-off delay fell
+   to 246 to 398 ns and the receiver's efficiency at 2 us of lead rose by 8
+   to 12 points. While GATE is asserted, though, MP1 then conducts its whole
+   current into the clamp, so the enabled supply current read 7.92 uA at
+   ff, -40 C against 6 uA, and the trip testbench misread the rising trip at
+   ss, -40 C by 2 mV (a signoff run of the working tree with the clamp).
+2. The same clamp at 1 um x 0.5 um gave 164 to 362 ns, but it leaked at the
+   inverter's threshold and moved the falling trip at ff, 85 C from -5.8 to
+   -3.5 mV.
+3. The Metal2 lanes were reordered to keep COMP away from N1 and M. The
+   turn-off delay at ss, 85 C only fell from 564.6 to 556.6 ns, because most
+   of the coupling is in the strips' tracks and the mirror's own straps.
+
+The design review (*Design review findings*, "Review of the COMP clamp")
+estimates about 80 ns at tt for a clamp whose current is limited by an NMOS
+on NB (about 0.25 I_0), with I1 drawn beside the drains of MP1 and MN1 and N1
+and N2 shielded from COMP.
+
+Enable charge
+-------------
+
+The wake testbench measures the charge that one enable draws from VRECT (and
+from VSW, which rides on VRECT there) above the steady current. VSW sits
+80 mV below VRECT, EN rises, and the current above the mean of the eighth
+microsecond is integrated over 8 us. A current that still moves by more than
+1% between the last two microseconds prints 1000 pC.
+
+At enable the start-up (MSU3) pulls PG to ground, so every PMOS mirror turns
+fully on until the loop takes over. On the schematic at tt the block draws up
+to 69 uA for about 0.3 us, and 11 of its 14 pC arrive in the first 0.5 us.
+After extraction the wake testbench reads 13.5 pC at fs, -40 C to 17.7 pC
+at sf, 85 C (signoff run at commit de06c80), against the row's 5 pC. In the
+receiver at tt and 261 mV, each block draws 51.6 pJ a period from VRECT
+beyond M_P's gate charge. About 30.7 pJ is its steady current (3.84 uA) over
+the 4.4 us for which it is enabled (3 us of lead and 1.4 us with M_N open),
+and the other 21 pJ, about 12 pC, is the enable charge. At ss, 85 C the
+figures are 44.8, 23.6 and 21.2 pJ.
+
+Three weaker start-ups were tried on the schematic outside CI, with MSU3 at
+0.5 um x 4, 8 and 16 um. They drew 11.2 pC, 2.6 to 6.1 pC and at most 0.7 pC.
+The weaker two slowed the reference so much that it had not settled when the
+receiver's switch opened: with 16 um the block at tt never fired in the
+measured periods, and with 8 um neither did the block at ss, -40 C. The
+start-up is unchanged. Limiting PG's pull-down current rather than the
+start-up device (about 10 uA) is expected to give about 3 pC.
+
 Gate driver
 -----------
 
@@ -183,7 +247,7 @@ Measured after extraction
 -------------------------
 
 The table gives each row's worst figure over the nine corners, from
-``signoff run signoff/diode_comparator.toml`` at commit 98322e1 on the
+``signoff run signoff/diode_comparator.toml`` at commit de06c80 on the
 extracted layout (parasitics "rc"). The 3-sigma rows use 40 fixed-seed
 mismatch samples at every corner.
 
@@ -203,8 +267,9 @@ GATE falls, 261 mV              exactly 1       1           every corner
 GATE falls, 127 mV              exactly 1       1           every corner
 Turn-off delay                  at most 100 ns  564.6 ns    ss, 85 C
 Wake-up time                    at most 1 us    8 us bound  every corner
-Efficiency, 261 mV              at least 55%    40.2%       ss, 85 C
-Efficiency, 127 mV (stretch)    at least 55%    -8.0%       ss, 85 C
+Enable charge                   at most 5 pC    17.7 pC     sf, 85 C
+Efficiency, 261 mV              at least 55%    56.0%       ss, 85 C
+Efficiency, 127 mV (stretch)    at least 55%    22.9%       ss, 85 C
 Area (bounding box)             20000 um2       15424 um2
 ==============================  ==============  ==========  ============
 
@@ -215,15 +280,16 @@ cold corners, less than the 3 mV that ``comp`` aims at. The turn-on delay rose
 from 14.1 ns (commit da8a398) to 19.4 ns, because C_K and its bottom plate load
 N1.
 
-Two rows of the project's own and both efficiency rows are not met, and all
-stand in ``signoff/pending``. The turn-off delay is 375 to 565 ns, because
+Three rows of the project's own and the efficiency row at 127 mV are not
+met, and all stand in ``signoff/pending``. The turn-off delay is 375 to 565 ns, because
 COMP is slewed by the release current 2 (i_P2 - i_HYST), 0.45 uA at tt,
 through its own and its wiring's capacitance. The wake-up row asks for a
 response within 60 ns to a step 5 mV above the settled trip, and the core
 takes 255 to 372 ns for that on the schematic even with its bias settled, so
-the wake testbench reads its 8 us bound at every corner. The efficiency rows
-fail through the late release in the receiver, as the receiver testbench
-section explains. The turn-on delay meets its row because the delay testbench
+the wake testbench reads its 8 us bound at every corner. The enable charge
+comes from the start-up, as "Enable charge" explains. The efficiency at
+127 mV fails through the late release in the receiver, as the receiver
+testbench section explains. The turn-on delay meets its row because the delay testbench
 drives VSW 300 mV past VRECT.
 
 Receiver testbench
@@ -241,12 +307,19 @@ driven by GATE of its block.
 =====================================  ==========================================
 Controller event                       Time
 =====================================  ==========================================
-EN of a side rises                     ``lead`` (2 us) before that side opens
+EN of a side rises                     ``lead`` (3 us) before that side opens
 M_N of a side opens                    at the EMF's zero crossing
 M_N closes                             once the block has fired and GATE is high
                                        again, and VSW is below VRECT/2
 EN falls                               when M_N closes
 =====================================  ==========================================
+
+The lead is the shortest of those tried at which the efficiency row holds at
+every corner after extraction. In runs outside CI on the tree of commit
+5f5f77d, the worst corner (ss, 85 C) read 49.5% at 2.5 us against 56.0% at
+3 us, and 1 us cost 20 points at tt (44.2% against 64.3% at 2 us), because
+the reference is still settling and the block releases later. GATE fell
+exactly once at every lead tried.
 
 EN is driven by a kit inverter from the source that feeds the NMOS gate
 inverters of its side, so that charge drawn through EN counts as a loss. The
@@ -292,7 +365,7 @@ commit d6d8abb, that moved the efficiency by less than 0.1 point at tt and at
 ff, -40 C, and cut the run at ff, -40 C from about six minutes to one.
 
 The table gives the receiver's figures after extraction at every corner, from
-``signoff run signoff/diode_comparator.toml`` at commit 98322e1. GATE falls
+``signoff run signoff/diode_comparator.toml`` at commit de06c80. GATE falls
 exactly once in every de-energizing period at every corner and both EMFs.
 
 .. list-table::
@@ -306,82 +379,83 @@ exactly once in every de-energizing period at every corner and both EMFs.
      - P_EMF
      - Release
    * - tt
-     - 64.3%
-     - 481 uW
-     - -3.12 mA
-     - 37.9%
-     - 224 uW
-     - -3.10 mA
+     - 61.5%
+     - 501 uW
+     - -3.42 mA
+     - 34.4%
+     - 231 uW
+     - -3.27 mA
    * - ss, -40 C
-     - 68.2%
-     - 453 uW
-     - -2.73 mA
-     - 44.7%
-     - 208 uW
-     - -2.75 mA
+     - 65.2%
+     - 479 uW
+     - -3.09 mA
+     - 40.9%
+     - 218 uW
+     - -2.96 mA
    * - ss, 85 C
-     - 40.2%
-     - 565 uW
-     - -5.01 mA
-     - -8.0%
-     - 272 uW
-     - -4.90 mA
+     - 56.0%
+     - 518 uW
+     - -3.70 mA
+     - 22.9%
+     - 244 uW
+     - -3.64 mA
    * - ff, -40 C
-     - 65.3%
+     - 64.8%
+     - 493 uW
+     - -3.30 mA
+     - 39.5%
+     - 226 uW
+     - -3.17 mA
+   * - ff, 85 C
+     - 58.2%
+     - 518 uW
+     - -3.71 mA
+     - 28.2%
+     - 240 uW
+     - -3.55 mA
+   * - sf, -40 C
+     - 64.4%
      - 491 uW
      - -3.26 mA
-     - 41.1%
+     - 39.3%
      - 224 uW
      - -3.12 mA
-   * - ff, 85 C
-     - 60.0%
-     - 509 uW
-     - -3.55 mA
-     - 29.7%
-     - 239 uW
-     - -3.50 mA
-   * - sf, -40 C
-     - 64.7%
-     - 491 uW
-     - -3.26 mA
-     - 41.7%
+   * - sf, 85 C
+     - 59.5%
+     - 504 uW
+     - -3.46 mA
+     - 31.4%
+     - 231 uW
+     - -3.28 mA
+   * - fs, -40 C
+     - 65.3%
+     - 484 uW
+     - -3.15 mA
+     - 41.0%
      - 220 uW
      - -3.01 mA
-   * - sf, 85 C
-     - 51.7%
-     - 542 uW
-     - -4.24 mA
-     - 12.8%
-     - 259 uW
-     - -4.21 mA
-   * - fs, -40 C
-     - 65.7%
-     - 483 uW
-     - -3.14 mA
-     - 44.0%
-     - 213 uW
-     - -2.86 mA
    * - fs, 85 C
-     - 50.9%
-     - 544 uW
-     - -4.28 mA
-     - 11.4%
-     - 261 uW
-     - -4.26 mA
+     - 59.9%
+     - 502 uW
+     - -3.42 mA
+     - 32.1%
+     - 230 uW
+     - -3.25 mA
 
 The release column gives the lowest coil current at release, where negative
-means that the current has already reversed. The efficiency row (at least
-55%) fails at ss, sf and fs at 85 C, and the 127 mV row fails everywhere.
-Both failures come from the release, not from the hold. GATE rises 0.5 to
-0.9 us after the coil current crosses zero (498 ns at ss, -40 C, 566 ns at
-tt and 906 ns at ss, 85 C at 261 mV), with 2.7 to 5.0 mA flowing backward,
-against a peak of 1.86 mA by eq. (6). That current is carried into the next
-half cycle, so P_EMF reaches 453 to 565 uW at 261 mV against 154.8 uW by
-eq. (8), and the ESR and switch losses grow with it. The release is set by
-COMP's slew, which the turn-off delay row measures (375 to 565 ns on the
-release testbench), and at the slower slope of the receiver it takes longer.
-The extracted layout adds to it: COMP's wiring couples 22 fF to N1, which
-kicks COMP up as N1 rises, and 12 fF to M.
+means that the current has already reversed. With the 3 us lead the
+efficiency row (at least 55%) holds at every corner, at 56.0% at ss, 85 C in
+the worst case, and the 127 mV row fails everywhere. Both are set by the
+release, not by the hold. GATE rises 0.56 to 0.67 us after the coil current
+crosses zero (560 ns at ss, -40 C, 618 ns at tt and 671 ns at ss, 85 C at
+261 mV), with 3.1 to 3.7 mA flowing backward, against a peak of 1.86 mA by
+eq. (6). That current is carried into the next half cycle, so P_EMF reaches
+479 to 518 uW at 261 mV against 154.8 uW by eq. (8), and the ESR and switch
+losses grow with it. The release is set by COMP's slew, which the turn-off
+delay row measures (375 to 565 ns on the release testbench), and at the
+slower slope of the receiver it takes longer. The extracted layout adds to
+it: COMP's wiring couples 22 fF to N1, which kicks COMP up as N1 rises, and
+12 fF to M.
 
 In the same runs outside CI, which simulated 3.25 periods, one run took about
 15 s on the schematic at tt, and on the extracted netlist about 55 s at tt and

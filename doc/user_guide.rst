@@ -457,7 +457,7 @@ Option         Default                                   Meaning
 ``-o``         ``designs/diode_comparator/sizing.tcl``   sizing file
 ``-xschem``    ``designs/diode_comparator/xschem``       folder of the schematic and symbol
 ``-jobs``      number of cores                           ngspice processes at once
-``-check``     off                                       also run the trip bench on the schematic
+``-check``     off                                       also run the trip and release benches on the schematic
 =============  ========================================  ==============================================
 
 The command exits with status 2, and writes nothing, on a missing or garbled
@@ -533,7 +533,33 @@ hysteresis settings:
 ==========  ========  ==============  ==============  ===========
 
 At ``-hyst 20m`` the falling trip is predicted positive at every corner,
-from +4.24 mV at ss, −40 °C to +5.64 mV at ff, 85 °C, and the command warns. ``make comp`` takes 30 s on two cores
+from +4.24 mV at ss, −40 °C to +5.64 mV at ff, 85 °C, and the command warns.
+
+Turn-off prediction
+~~~~~~~~~~~~~~~~~~~
+
+After writing the sizing, ``comp`` predicts the turn-off delay of the
+release testbench (VSW falling at 0.1 mV/ns through the falling trip) at
+every corner. Past the trip, MP1's current falls as exp(−s·t/(n·U_T)) below
+the release current I_rel = 2·(i_P2 − i_HYST) that MN1 sinks, and the
+delay is the time at which the net current has moved COMP from its asserted
+level to the first inverter's threshold. Two short ngspice runs of the flat
+sized block at tt give the asserted level of COMP (an operating point with
+VSW 10 mV above the falling trip) and COMP's capacitance (a small-signal run
+with COMP held midway between that level and the threshold). The threshold
+and n·U_T come from the tables. ``-check`` then runs the release testbench
+on the schematic at tt and fails when the prediction is more than 30% away.
+
+==========  ==============  ==============  ===========
+``-hyst``   Predicted (ns)  Simulated (ns)  Difference
+==========  ==============  ==============  ===========
+30m         228.7           183.3           +24.8%
+20m         208.5           166.4           +25.3%
+==========  ==============  ==============  ===========
+
+The prediction is for the schematic. It leaves out the wiring of the
+extracted layout, which adds about 50 fF to COMP, so the signoff run reads
+the turn-off delay 2 to 2.6 times longer. ``make comp`` takes 30 s on two cores
 (``taskset -c 0,1``) for both sizings with their checks, and the 2 um table
 that it builds first takes about as long again.
 
