@@ -16,21 +16,14 @@ if {[catch {
     set receiver_error $message
 }
 
-# Integrate a waveform's square over a window, trapezoid by trapezoid
-proc mean_square {times values from to} {
+# Mean of a waveform's square over its samples, trapezoid by trapezoid
+proc mean_square {times values} {
     set sum 0.0
-    set time0 ""
-    foreach time1 $times value1 $values {
-        if {$time0 ne "" && $time1 > $from && $time0 < $to} {
-            if {$time0 < $from || $time1 > $to} {
-                error "window edge between samples at $time0 and $time1"
-            }
-            set sum [expr {$sum + 0.5 * ($value0 ** 2 + $value1 ** 2) * ($time1 - $time0)}]
-        }
-        set time0 $time1
-        set value0 $value1
+    foreach time0 [lrange $times 0 end-1] time1 [lrange $times 1 end] \
+        value0 [lrange $values 0 end-1] value1 [lrange $values 1 end] {
+        set sum [expr {$sum + 0.5 * ($value0 ** 2 + $value1 ** 2) * ($time1 - $time0)}]
     }
-    return [expr {$sum / ($to - $from)}]
+    return [expr {$sum / ([lindex $times end] - [lindex $times 0])}]
 }
 
 # Read the waveform file and window of a receiver run
@@ -44,8 +37,9 @@ proc receiver_waves {folder} {
 
 # Hold the ESR loss to R_S times the square of the RMS coil current
 #
-# Both come from the same run. The window edges fall on whole periods, so
-# the first and last samples of the window bound it exactly.
+# Both come from the same run. The samples inside the window are taken, and
+# the first of them lies within one time step (under 2 ns) of the window's
+# start, which moves the mean square far less than the 1% allowed.
 check receiver_esr_rms {
     if {$receiver_run eq ""} {
         error "the receiver run failed: $receiver_error"
@@ -63,7 +57,7 @@ check receiver_esr_rms {
             lappend kept_current $value
         }
     }
-    set square [mean_square $kept_times $kept_current [lindex $kept_times 0] [lindex $kept_times end]]
+    set square [mean_square $kept_times $kept_current]
     set hand [expr {[elver::sizing::point $stage rs] * $square * 1e6}]
     puts "receiver: ESR loss [format %.4g [dict get $receiver_figures p_esr_uw]] uW, R_S i_rms^2 [format %.4g $hand] uW"
     expect_near [dict get $receiver_figures p_esr_uw] $hand 0.01
@@ -72,10 +66,10 @@ check receiver_esr_rms {
 # Hold P_EMF to eq. (8) times (1 + 2 i_r / delta i_L)
 #
 # i_r is the reverse coil current at release, the mean of the printed
-# lowest and highest. The formula leaves out the EMF's work while the switch
-# is still open after the zero crossing, which at tt takes about 0.7 us
-# here, so the figure is held within 25%. A factor of 2 on either side or a
-# release current of the wrong sign still fails.
+# lowest and highest. The formula leaves out the EMF's work while the NMOS
+# switch is open after the EMF's zero crossing, about 0.8 us on the
+# schematic at tt, so the figure is held within 25%. A factor of 2 on either
+# side or a release current of the wrong sign still fails.
 check receiver_pemf_release {
     if {$receiver_run eq ""} {
         error "the receiver run failed: $receiver_error"

@@ -90,16 +90,21 @@ proc elver::comp::instances {sizing} {
 # Write the block as a SPICE subcircuit
 proc elver::comp::spice {sizing {cell diode_comparator}} {
     variable ports
-    set lines [list ".subckt $cell $ports"]
+    set lines [list ".subckt $cell $ports" {*}[instance_lines $sizing] ".ends $cell"]
+    return [join $lines \n]\n
+}
+
+# Write one SPICE line for each instance, with nets renamed by a map
+proc elver::comp::instance_lines {sizing {nets {}}} {
+    set lines {}
     foreach {name model pins params} [instances $sizing] {
-        set words [list $name {*}$pins $model]
+        set words [list $name {*}[string map $nets $pins] $model]
         foreach {key value} $params {
             lappend words $key=$value
         }
         lappend lines [join $words " "]
     }
-    lappend lines ".ends $cell"
-    return [join $lines \n]\n
+    return $lines
 }
 
 namespace eval elver::comp {
@@ -1038,14 +1043,7 @@ proc elver::comp::comp_high {inputs sizing fall} {
 # Write the sized block flat, with VSS as ground
 proc elver::comp::Flat {sizing title} {
     set lines [list "* $title"]
-    lappend lines {*}[elver::kit::includes tt] ".temp 27"
-    foreach {name model pins params} [instances $sizing] {
-        set words [list $name {*}[string map {VSS 0} $pins] $model]
-        foreach {key value} $params {
-            lappend words $key=$value
-        }
-        lappend lines [join $words " "]
-    }
+    lappend lines {*}[elver::kit::includes tt] ".temp 27" {*}[instance_lines $sizing {VSS 0}]
     return $lines
 }
 

@@ -99,7 +99,7 @@ Cen enbn 0 1p
 set num_threads=1
 tran 1n $&measure_to 0 2n
 
-* Average powers over whole periods after the first
+* Average powers over the measured periods
 let span = measure_to - measure_from
 let half = vdd / 2
 
