@@ -86,11 +86,12 @@ netlist:
 	test -s $(NETLIST) || { echo "netlist: scripts/netlist.tcl wrote no $(NETLIST)"; exit 1; }
 	test -s $(SWITCHES) || { echo "netlist: scripts/netlist.tcl wrote no $(SWITCHES)"; exit 1; }
 
-# Build the device tables that stage and comp read
-build/lut/%_0.45u.lut:
+# Build the device tables that stage and comp read, again when the grid or
+# the table's writer changes
+build/lut/%_0.45u.lut: lib/elver/lut.tcl
 	bin/elver-size lut -dev $* -l 0.45u
 
-build/lut/%_2u.lut:
+build/lut/%_2u.lut: lib/elver/lut.tcl
 	bin/elver-size lut -dev $* -l 2u
 
 # Size the power stage into build/ and run its width sweep

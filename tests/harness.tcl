@@ -154,9 +154,29 @@ set harness::corners {
     ff_hot  {{ff -res bcs -cap bcs -hbt bcs} 85}
 }
 
+# Return the run folder NAME of a command that has ended
+#
+# Every command keeps its runs under build/runs/pPID, and a command that
+# makes a run removes the runs of that name left by ended commands, so
+# exactly one ended command holds NAME after a command has run it.
+proc ended_run {name} {
+    set found {}
+    foreach folder [glob -nocomplain -types d -directory [file join $::root build runs] p*/$name] {
+        set owner [string range [file tail [file dirname $folder]] 1 end]
+        if {$owner == [pid] || [file isdirectory /proc/$owner]} {
+            continue
+        }
+        lappend found $folder
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] ended commands hold run $name"
+    }
+    return [lindex $found 0]
+}
+
 # Run a signoff bench on a cell netlist and return named figures
 #
-# The run folder is build/runs/RUN. The corner is one of harness::corners,
+# The run folder is RUN of this process under build/runs. The corner is one of harness::corners,
 # tt at 27 C unless given. GATE is loaded by M_P of the stage design point,
 # as the signoff configuration does.
 proc bench_values {run bench cell names {seed ""} {corner tt}} {

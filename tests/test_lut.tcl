@@ -10,10 +10,11 @@ proc lut_command {args} {
     return [run_command [list $::tool lut {*}$args]]
 }
 
-# List the run folders with their times, which change when a run remakes one
+# List the run folders of every command with their times, which change when
+# a run remakes one
 proc run_folders {} {
     set result {}
-    foreach path [lsort [glob -nocomplain -directory [file join $::root build runs] *]] {
+    foreach path [lsort [glob -nocomplain -directory [file join $::root build runs] p*/*]] {
         lappend result [file tail $path] [file mtime $path]
     }
     return $result
@@ -36,9 +37,9 @@ check lut_grid_full {
     expect {[llength $vgs] == 181 && [lindex $vgs 0] == 0 && [lindex $vgs end] == 1.8}
     expect_equal [lrange $vds 0 6] {0 0.01 0.02 0.03 0.04 0.05 0.1}
     expect {[llength $vds] == 41 && [lindex $vds end] == 1.8}
-    expect_equal [lrange $vsb 0 3] {-0.3 -0.2 -0.1 -0.09}
+    expect_equal [lrange $vsb 0 5] {-0.3 -0.25 -0.2 -0.15 -0.1 -0.09}
     expect_equal [lrange $vsb end-6 end] {0.09 0.1 0.2 0.3 0.4 0.5 0.6}
-    expect {[llength $vsb] == 28}
+    expect {[llength $vsb] == 30}
     expect {[lsearch -exact $vsb -0.02] >= 0 && [lsearch -exact $vsb -0.03] >= 0}
 }
 
@@ -214,6 +215,88 @@ check lut_charge_from_cgg {
     expect_near [elver::lut::gate_charge $table {corner tt temp 85 vgs 1.8 vsb 0.1}] $sum 1e-4
 }
 
+# Read a table rewritten within the same second at the same size
+#
+# The id of one on-grid row is replaced by a number of the same length, so
+# that the size stays the same, and the modification time is set back to
+# the second before the rewrite, as a rewrite within the same second leaves
+# it. The load must read the new value, and a load of the unchanged file
+# must keep its handle.
+check lut_cache_rewritten {
+    set path [file join $scratch rewritten.lut]
+    file delete -force $path
+    file copy $small $path
+    set point {corner tt temp 27 vgs 0.9 vds 0.9 vsb 0}
+    set handle [elver::lut::load $path]
+    set before [elver::lut::value $handle id $point]
+    expect_equal [elver::lut::load $path] $handle
+    set text [slurp $path]
+    set start [string first "block tt 27 0\n" $text]
+    set table $handle
+    set vgs [elver::lut::field $table vgs]
+    set vds [elver::lut::field $table vds]
+    set rows [split [string range $text $start end] \n]
+    set points [lsearch -exact $rows "points vgs id gm gds cgg vth"]
+    set row [lindex $rows [expr {$points + 1 + [lsearch -exact $vds 0.9] * [llength $vgs] + [lsearch -exact $vgs 0.9]}]]
+    set old [lindex $row 1]
+    expect_near $old $before 1e-12
+    set new [format %.4e [expr {$old * 1.5}]]
+    expect {[string length $new] == [string length $old]} "test setup: $new and $old differ in length"
+    set at [string first $row $text $start]
+    set changed [string replace $row [string first $old $row] [expr {[string first $old $row] + [string length $old] - 1}] $new]
+    set size [file size $path]
+    set second [file mtime $path]
+    write_text $path [string replace $text $at [expr {$at + [string length $row] - 1}] $changed]
+    file mtime $path $second
+    expect {[file size $path] == $size && [file mtime $path] == $second}
+    set reread [elver::lut::load $path]
+    expect {$reread ne $handle} "the rewritten table kept the handle $handle"
+    expect_near [elver::lut::value $reread id $point] $new 1e-12
+}
+
+# Run two lut commands at once for the same device, length and corner
+#
+# Each must write its own table, read right against the committed coarse
+# table, from its own run folder: both folders are left, because neither
+# command had ended when the other made its folder.
+check lut_two_at_once {
+    set channels {}
+    set pids {}
+    foreach temp {27 85} {
+        set output [file join $scratch at_once_$temp]
+        file delete -force $output
+        set channel [open |[list $tool lut -dev sg13_hv_nmos -l 0.45u -grid coarse -corners tt -temps $temp \
+            -jobs 1 -o $output 2>@1] r]
+        lappend channels $channel
+        lappend pids [pid $channel]
+    }
+    foreach channel $channels temp {27 85} {
+        set text [read $channel]
+        if {[catch {close $channel} message]} {
+            error "lut at $temp C failed: $message\n$text"
+        }
+    }
+    set reference [elver::lut::load $small]
+    foreach temp {27 85} {
+        set table [elver::lut::load [file join $scratch at_once_$temp sg13_hv_nmos_0.45u.lut]]
+        expect_equal [elver::lut::field $table temps] $temp
+        foreach point {
+            {corner tt vgs 0.9 vds 0.9 vsb 0}
+            {corner tt vgs 0.45 vds 1.8 vsb 0.3}
+            {corner tt vgs 1.8 vds 0.05 vsb -0.3}
+        } {
+            dict set point temp $temp
+            foreach column {id gm gds cgg} {
+                expect_near [elver::lut::value $table $column $point] [elver::lut::value $reference $column $point] 1e-6
+            }
+        }
+    }
+    foreach process $pids {
+        expect {[file isdirectory [file join $::root build runs p$process lut_sg13_hv_nmos_0.45u_tt]]} \
+            "no run folder of process $process"
+    }
+}
+
 # Refuse points outside the table
 foreach {label column point pattern} {
     vgs    id  {corner tt temp 27 vgs 1.85 vds 0.9 vsb 0}  "vgs = 1.85 is outside the table*"
@@ -318,17 +401,17 @@ proc fake_ngspice {name script} {
 
 foreach {label script pattern} {
     status  {echo "ngspice stand-in"; exit 3}
-        "*ngspice exited with status 3 in run *build/runs/lut_sg13_hv_nmos_0.45u_tt*"
+        "*ngspice exited with status 3 in run *build/runs/p*/lut_sg13_hv_nmos_0.45u_tt*"
     error   {echo "Error: no such vector"; exit 0}
-        "*ngspice reported 'Error: no such vector' in run *build/runs/lut_sg13_hv_nmos_0.45u_tt*"
+        "*ngspice reported 'Error: no such vector' in run *build/runs/p*/lut_sg13_hv_nmos_0.45u_tt*"
     silent  {exit 0}
-        "*ngspice wrote no block_0_0.txt in run *build/runs/lut_sg13_hv_nmos_0.45u_tt*"
+        "*ngspice wrote no block_0_0.txt in run *build/runs/p*/lut_sg13_hv_nmos_0.45u_tt*"
     short   {echo "block tt 27 -0.3" > block_0_0.txt}
-        "*block_0_0.txt holds 1 lines, expected 345 behind 'block tt 27 -0.3', in run *build/runs/lut_sg13_hv_nmos_0.45u_tt*"
+        "*block_0_0.txt holds 1 lines, expected 345 behind 'block tt 27 -0.3', in run *build/runs/p*/lut_sg13_hv_nmos_0.45u_tt*"
     heading {{ echo "block tt 27 -0.3"; echo "points vgs id gm gds cgg"; yes " 0.0000e+00" | head -n 343; } > block_0_0.txt}
         "*block_0_0.txt line 2 is 'points vgs id gm gds cgg', expected 'points vgs id gm gds cgg vth', in run *"
     nan     {{ echo "block tt 27 -0.3"; echo "points vgs id gm gds cgg vth"; yes " nan" | head -n 296; echo "sweep vds ijs ijd"; yes " 0.0000e+00" | head -n 8; echo "charge vgs qg"; yes " 0.0000e+00" | head -n 37; } > block_0_0.txt}
-        "*block_0_0.txt holds 'n' among its numbers in run *build/runs/lut_sg13_hv_nmos_0.45u_tt*"
+        "*block_0_0.txt holds 'n' among its numbers in run *build/runs/p*/lut_sg13_hv_nmos_0.45u_tt*"
 } {
     check lut_run_fails_$label {
         set folder [fake_ngspice $label $script]
@@ -362,47 +445,110 @@ check lut_interrupted {
 
 # Compare the table with direct operating points
 #
-# Each point lies between grid lines in every axis. Drain currents are
-# read at the drain source and g_m and g_ds are taken from them by
-# differences of 1 mV, so the table's opvars are checked by another route.
-# The edge point lies off centre between the tenth and eleventh grid
-# lines of V_DS and V_SB, where a string sort of the line numbers once
-# swapped the two neighbours.
+# Each point lies between grid lines in every axis, and each is read at
+# every corner and temperature of both devices. Drain currents are read at
+# the drain source and g_m and g_ds are taken from them by differences of
+# 1 mV, so the table's opvars are checked by another route. The edge point
+# lies off centre between the tenth and eleventh grid lines of V_DS and
+# V_SB, where a string sort of the line numbers once swapped the two
+# neighbours. Six points lie between the coarse V_SB lines of the full grid
+# (0.1 V apart above 0.1 V and below -0.1 V), in weak, moderate and strong
+# inversion and in the linear region, where the table once read I_D and g_m
+# of the hv PMOS up to 4% low.
 set points {
-    weak     {corner tt temp 27 vgs 0.3537 vds 1.234 vsb 0.0437}
-    forward  {corner tt temp 27 vgs 0.655 vds 0.925 vsb -0.025}
-    edge     {corner tt temp 27 vgs 0.713 vds 0.262 vsb -0.0215}
-    hot      {corner ss temp 85 vgs 1.237 vds 0.333 vsb 0.25}
+    weak      {vgs 0.3537 vds 1.234  vsb 0.0437}
+    forward   {vgs 0.655  vds 0.925  vsb -0.025}
+    edge      {vgs 0.713  vds 0.262  vsb -0.0215}
+    hot       {vgs 1.237  vds 0.333  vsb 0.25}
+    weak_mid  {vgs 0.4537 vds 1.234  vsb 0.153}
+    mod_mid   {vgs 0.7513 vds 0.925  vsb 0.1537}
+    mod_mid2  {vgs 0.9013 vds 0.425  vsb 0.1763}
+    strong_hi {vgs 1.2371 vds 0.333  vsb 0.4463}
+    weak_neg  {vgs 0.5237 vds 0.6125 vsb -0.2537}
+    mod_neg   {vgs 0.8237 vds 1.5125 vsb -0.1437}
+    linear    {vgs 1.0137 vds 0.0437 vsb 0.2637}
 }
 set fine [file join $scratch fine]
 
-# Print how far a table value lies from the direct one, then hold it to a bound
+# Bounds of the comparison: relative, or absolute in volts where a unit is given
+set bounds {
+    id    {0.02}
+    vgs   {1e-3 V}
+    gm    {0.02}
+    gds   {0.05}
+    cgg   {0.02}
+    vth   {1e-3 V}
+    ijs   {0.05}
+    ijd   {0.05}
+    gm/id {0.03}
+    qg    {0.02}
+}
+
+# Return how far a table value lies from the direct one, and raise if past
+# the bound of its kind
 #
 # A bound with a unit is absolute, one without is relative.
-proc deviation {what table direct bound {unit ""}} {
+proc deviation {what table direct} {
+    lassign [dict get $::bounds $what] bound unit
+    if {![string is double -strict $table] || ![string is double -strict $direct]} {
+        error "$what is '$table' against '$direct' directly, not two numbers"
+    }
     if {$unit ne ""} {
         set off [expr {$table - $direct}]
-        puts [format "     %-6s %+.3f m%s" $what [expr {$off * 1e3}] $unit]
-        expect {abs($off) <= $bound} "$what is $table against $direct directly"
+        set text [format "%s %+.3f m%s" $what [expr {$off * 1e3}] $unit]
     } else {
+        if {$direct == 0} {
+            error "$what is $table against 0 directly, so no relative deviation"
+        }
         set off [expr {($table - $direct) / abs($direct)}]
-        puts [format "     %-6s %+.2f%%" $what [expr {$off * 100}]]
-        expect {abs($off) <= $bound} "$what is $table against $direct directly"
+        set text [format "%s %+.2f%%" $what [expr {$off * 100}]]
     }
+    if {abs($off) > $bound} {
+        error "$text is past its bound ($table against $direct directly)"
+    }
+    return $text
 }
+
+# Hold the comparison to each bound just past it, in both senses
+foreach {what direct inside past} {
+    id    1e-6  1.0199e-6 1.0201e-6
+    vgs   0.5   0.50099   0.50101
+    gm    1e-5  0.9801e-5 0.9799e-5
+    gds   1e-7  1.0499e-7 1.0501e-7
+    cgg   1e-14 0.9801e-14 0.9799e-14
+    vth   0.7   0.69901   0.69899
+    ijs   1e-12 1.0499e-12 1.0501e-12
+    ijd   -1e-12 -1.0499e-12 -1.0501e-12
+    gm/id 20    20.59     20.61
+} {
+    check lut_bound_inside_$what {
+        deviation $what $inside $direct
+    }
+    check_error lut_bound_past_$what {
+        deviation $what $past $direct
+    } "*past its bound*"
+}
+
+check_error lut_bound_garbled {
+    deviation id 1.0e-6x 1e-6
+} "*not two numbers"
+
+check_error lut_bound_zero {
+    deviation id 1e-9 0
+} "*no relative deviation"
 
 proc measured {direct name what} {
     return [dict get $direct ${name}_$what]
 }
 
-proc direct_points {device corner temp names} {
+# Run every point at one corner and temperature and return the figures
+proc direct_points {device corner temp} {
     set polarity [dict get [elver::kit::device $device] polarity]
     set lines [list "* direct points of $device at $corner, $temp C"]
     lappend lines {*}[elver::kit::includes $corner] ".temp $temp"
     set prints {}
     set index 0
-    foreach name $names {
-        set point [dict get $::points $name]
+    foreach {name point} $::points {
         foreach {step dgs dds} {0 0 0 gp 0.001 0 gm -0.001 0 dp 0 0.001 dm 0 -0.001} {
             incr index
             set vgs [expr {[dict get $point vgs] + $dgs}]
@@ -424,54 +570,63 @@ proc direct_points {device corner temp names} {
         }
     }
     lappend lines .control op {*}$prints .endc .end
-    set folder [elver::ngspice::folder test_lut_direct_${device}_$corner]
+    set folder [elver::ngspice::folder test_lut_direct_${device}_${corner}_$temp]
     write_text [file join $folder direct.sp] "[join $lines \n]\n"
     return [elver::ngspice::values [elver::ngspice::run $folder direct.sp] {} $folder]
 }
 
+# Compare every figure of one point, and raise with all that are past
+# their bounds
+proc compare_point {table direct name point} {
+    set lines {}
+    set faults {}
+    set pairs [list \
+        id [elver::lut::value $table id $point] [measured $direct $name id_0] \
+        vgs [elver::lut::vgs $table [dict replace $point id [measured $direct $name id_0]]] [dict get $point vgs] \
+        gm [elver::lut::value $table gm $point] \
+            [expr {([measured $direct $name id_gp] - [measured $direct $name id_gm]) / 0.002}] \
+        gds [elver::lut::value $table gds $point] \
+            [expr {([measured $direct $name id_dp] - [measured $direct $name id_dm]) / 0.002}] \
+        cgg [elver::lut::value $table cgg $point] \
+            [expr {[measured $direct $name cgg] + [measured $direct $name cgsol] + [measured $direct $name cgdol]}] \
+        vth [elver::lut::value $table vth $point] [measured $direct $name vth] \
+        ijs [elver::lut::value $table ijs $point] [measured $direct $name ijs] \
+        ijd [elver::lut::value $table ijd $point] [measured $direct $name ijd] \
+        gm/id [elver::lut::gm_id $table $point] \
+            [expr {([measured $direct $name id_gp] - [measured $direct $name id_gm]) / 0.002 / [measured $direct $name id_0]}]]
+    foreach {what found expected} $pairs {
+        if {[catch {deviation $what $found $expected} text]} {
+            lappend faults $text
+        } else {
+            lappend lines $text
+        }
+    }
+    puts "     [join [concat $lines $faults] {, }]"
+    if {[llength $faults]} {
+        error [join $faults {; }]
+    }
+}
+
 foreach device {sg13_hv_nmos sg13_hv_pmos} {
     check lut_fine_table_$device {
-        lassign [lut_command -dev $device -l 0.45u -corners tt,ss -temps 27,85 -o $fine] code stdout stderr
+        lassign [lut_command -dev $device -l 0.45u -o $fine] code stdout stderr
         expect {$code == 0} "lut failed: $stderr"
         expect {[string match "*lut: wrote *${device}_0.45u.lut*" $stdout]}
     }
-
-    check lut_direct_run_$device {
-        set direct [dict merge [direct_points $device tt 27 {weak forward edge}] [direct_points $device ss 85 {hot}]]
-        set table [elver::lut::load [file join $fine ${device}_0.45u.lut]]
-    }
-    foreach name [dict keys $points] {
-        set point [dict get $points $name]
-
-        check lut_direct_id_${device}_$name {
-            deviation id [elver::lut::value $table id $point] [measured $direct $name id_0] 0.02
-        }
-        check lut_direct_vgs_${device}_$name {
-            set found [elver::lut::vgs $table [dict replace $point id [measured $direct $name id_0]]]
-            deviation vgs $found [dict get $point vgs] 1e-3 V
-        }
-        check lut_direct_gm_${device}_$name {
-            deviation gm [elver::lut::value $table gm $point] \
-                [expr {([measured $direct $name id_gp] - [measured $direct $name id_gm]) / 0.002}] 0.02
-        }
-        check lut_direct_gds_${device}_$name {
-            deviation gds [elver::lut::value $table gds $point] \
-                [expr {([measured $direct $name id_dp] - [measured $direct $name id_dm]) / 0.002}] 0.05
-        }
-        check lut_direct_cgg_${device}_$name {
-            deviation cgg [elver::lut::value $table cgg $point] \
-                [expr {[measured $direct $name cgg] + [measured $direct $name cgsol] + [measured $direct $name cgdol]}] 0.02
-        }
-        check lut_direct_vth_${device}_$name {
-            deviation vth [elver::lut::value $table vth $point] [measured $direct $name vth] 1e-3 V
-        }
-        check lut_direct_junction_${device}_$name {
-            deviation ijs [elver::lut::value $table ijs $point] [measured $direct $name ijs] 0.05
-            deviation ijd [elver::lut::value $table ijd $point] [measured $direct $name ijd] 0.05
-        }
-        check lut_direct_gm_id_${device}_$name {
-            deviation gm/id [elver::lut::gm_id $table $point] \
-                [expr {([measured $direct $name id_gp] - [measured $direct $name id_gm]) / 0.002 / [measured $direct $name id_0]}] 0.03
+    foreach corner {tt ss ff sf fs} {
+        foreach temp {-40 27 85} {
+            set direct {}
+            set table {}
+            check lut_direct_run_${device}_${corner}_$temp {
+                set direct [direct_points $device $corner $temp]
+                set table [elver::lut::load [file join $fine ${device}_0.45u.lut]]
+            }
+            foreach {name point} $points {
+                check lut_direct_${device}_${corner}_${temp}_$name {
+                    expect {$direct ne "" && $table ne ""} "the direct run or the table's load failed"
+                    compare_point $table $direct $name [dict merge $point [list corner $corner temp $temp]]
+                }
+            }
         }
     }
 }
@@ -493,8 +648,8 @@ foreach device {sg13_hv_nmos sg13_hv_pmos} {
         write_text [file join $folder charge.sp] "[join $lines \n]\n"
         set values [elver::ngspice::values [elver::ngspice::run $folder charge.sp] {half full} $folder]
         set table [elver::lut::load [file join $fine ${device}_0.45u.lut]]
-        deviation qg [elver::lut::gate_charge $table {corner tt temp 27 vgs 0.9 vsb 0}] [dict get $values half] 0.02
-        deviation qg [elver::lut::gate_charge $table {corner tt temp 27 vgs 1.8 vsb 0}] [dict get $values full] 0.02
+        puts "     [deviation qg [elver::lut::gate_charge $table {corner tt temp 27 vgs 0.9 vsb 0}] [dict get $values half]]"
+        puts "     [deviation qg [elver::lut::gate_charge $table {corner tt temp 27 vgs 1.8 vsb 0}] [dict get $values full]]"
         puts "     $device: Q_G(1.8 V)/(1.8 V * W) = [format %.3f [expr {[dict get $values full] / 1.8 / 10e-6 * 1e9}]] fF/um by transient"
     }
 }

@@ -2,7 +2,6 @@
 
 set tool [file join $::root bin elver-size]
 set scratch [file join $::root build tests plot]
-set run [file join $::root build runs plot_sg13_hv_nmos_0.45u]
 set table [file join $scratch sg13_hv_nmos_0.45u.lut]
 set pictures [list [file join $scratch sg13_hv_nmos_0.45u_gmid.png] [file join $scratch sg13_hv_nmos_0.45u_idvgs.png]]
 file delete -force $scratch
@@ -68,7 +67,7 @@ set handle ""
 check plot_data_file {
     set handle [elver::lut::load $table]
     set data [elver::plot::lut_data $handle tt [file join $scratch lut.dat]]
-    expect_equal [slurp $data] [slurp [file join $run lut.dat]]
+    expect_equal [slurp $data] [slurp [file join [ended_run plot_sg13_hv_nmos_0.45u] lut.dat]]
     expect {[string match "# elver-size plot data of sg13_hv_nmos_0.45u, generated*" [slurp $data]]}
 }
 
@@ -99,9 +98,9 @@ check plot_first_corner {
     expect {$code == 0} "exit $code, stderr '[string trim $stderr]'"
     set other [elver::lut::load [file join $cornerFolder sg13_hv_nmos_0.45u.lut]]
     expect_equal [elver::lut::field $other corners] {ss ff}
-    expect {[string match "*corner ss\"*" [slurp [file join $run plot.gp]]]} "plot.gp does not name corner ss"
+    expect {[string match "*corner ss\"*" [slurp [file join [ended_run plot_sg13_hv_nmos_0.45u] plot.gp]]]} "plot.gp does not name corner ss"
     set data [elver::plot::lut_data $other ss [file join $cornerFolder ss.dat]]
-    expect_equal [slurp $data] [slurp [file join $run lut.dat]]
+    expect_equal [slurp $data] [slurp [file join [ended_run plot_sg13_hv_nmos_0.45u] lut.dat]]
     foreach picture $pictures {
         expect {[file size [file join $cornerFolder [file tail $picture]]] > 1000}
     }
@@ -128,7 +127,7 @@ check_error plot_no_gnuplot_direct {
     with_path $bare {
         elver::plot::lut $table [file join $scratch nognuplot_direct]
     }
-} "gnuplot is not on PATH (run */build/runs/plot_sg13_hv_nmos_0.45u)"
+} "gnuplot is not on PATH (run */build/runs/p*/plot_sg13_hv_nmos_0.45u)"
 
 # Fail when gnuplot exits non-zero, and leave no old picture behind
 set fakeBin [file join $scratch fakebin]
@@ -138,7 +137,7 @@ check plot_gnuplot_fails {
     file mkdir $folder
     file copy [lindex $pictures 0] $folder
     expect_failure [run_command env PATH=$fakeBin:$::env(PATH) $tool lut -dev sg13_hv_nmos -l 0.45u -grid coarse -corners tt -o $folder -plot] \
-        1 "elver-size: gnuplot exited with status 3 in run */build/runs/plot_sg13_hv_nmos_0.45u"
+        1 "elver-size: gnuplot exited with status 3 in run */build/runs/p*/plot_sg13_hv_nmos_0.45u"
     expect_no_pictures $folder
 }
 
@@ -147,14 +146,14 @@ check_error plot_gnuplot_error_line {
     with_path $fakeBin:$::env(PATH) {
         elver::plot::lut $table [file join $scratch errorline]
     }
-} "gnuplot reported '\"plot.gp\" line 14: undefined variable: foo' in run */build/runs/plot_sg13_hv_nmos_0.45u"
+} "gnuplot reported '\"plot.gp\" line 14: undefined variable: foo' in run */build/runs/p*/plot_sg13_hv_nmos_0.45u"
 
 check_error plot_gnuplot_no_png {
     fake_gnuplot $fakeBin "exit 0"
     with_path $fakeBin:$::env(PATH) {
         elver::plot::lut $table [file join $scratch nopng]
     }
-} "gnuplot wrote no sg13_hv_nmos_0.45u_gmid.png in run */build/runs/plot_sg13_hv_nmos_0.45u"
+} "gnuplot wrote no sg13_hv_nmos_0.45u_gmid.png in run */build/runs/p*/plot_sg13_hv_nmos_0.45u"
 
 # Leave no temporary file when gnuplot writes an empty picture
 check plot_gnuplot_empty_png {

@@ -190,7 +190,7 @@ check stage_check_ngspice_fails {
     } finally {
         set ::env(PATH) $path
     }
-    expect_failure [list $code $stdout $stderr] 1 "*in run */build/runs/stage_*"
+    expect_failure [list $code $stdout $stderr] 1 "*in run */build/runs/p*/stage_*"
 }
 
 # Count gate edges after the settling periods

@@ -60,13 +60,16 @@ proc elver::lut::Expand {start stop step} {
 #
 # V_DS is run as separate uniform sweeps because a DC sweep cannot step
 # unevenly. The first V_DS value must be 0, where the gate charge is taken.
+# Below V_SB = -0.1 V the full grid steps by 50 mV: at steps of 0.1 V the
+# forward-biased source junction current of the hv PMOS read up to 7.3%
+# high between the lines.
 proc elver::lut::grid {name} {
     switch -- $name {
         full {
             return [dict create \
                 vgs {0 1.8 0.01} \
                 vds {{0 0.04 0.01} {0.05 1.8 0.05}} \
-                vsb [concat {-0.3 -0.2} [Expand -0.1 0.1 0.01] [Expand 0.2 0.6 0.1]]]
+                vsb [concat {-0.3 -0.25 -0.2 -0.15} [Expand -0.1 0.1 0.01] [Expand 0.2 0.6 0.1]]]
         }
         coarse {
             return [dict create \
@@ -559,10 +562,35 @@ proc elver::lut::Finished {device temps grid work folder output} {
     flush stdout
 }
 
+# Return a stamp of a file's content: its size and the CRC-32 of its bytes
+#
+# A rewrite that changes the content changes the stamp, except for a chance
+# of about one in 4e9 that two contents of one size share their CRC-32.
+# The modification time is not used, because it has a resolution of 1 s, so
+# a table rewritten within the same second at the same size was not read
+# again.
+proc elver::lut::Stamp {path} {
+    set channel [open $path rb]
+    try {
+        set sum 0
+        while {1} {
+            set chunk [read $channel 4194304]
+            if {$chunk eq ""} {
+                break
+            }
+            set sum [zlib crc32 $chunk $sum]
+        }
+    } finally {
+        close $channel
+    }
+    return [list [file size $path] $sum]
+}
+
 # Load a table and return its handle
 #
-# A table loaded before and unchanged since keeps its handle and the blocks
-# read so far.
+# A table loaded before keeps its handle and the blocks read so far while
+# its stamp is the same. Reading a 230 MB table for the stamp takes about
+# 0.5 s.
 proc elver::lut::load {path} {
     variable tables
     variable count
@@ -571,7 +599,7 @@ proc elver::lut::load {path} {
         table_error "table '$path' not found"
     }
     set path [file normalize $path]
-    set stamp [list [file size $path] [file mtime $path]]
+    set stamp [Stamp $path]
     foreach handle [array names tables] {
         if {[dict get $tables($handle) path] eq $path && [dict get $tables($handle) stamp] eq $stamp} {
             return $handle
@@ -813,6 +841,14 @@ proc elver::lut::Scale {table point} {
 # The point is a dict of corner, temp, vgs, vds and vsb, with an optional
 # width w (default the table's). Sweep columns need no vgs, the charge
 # column no vds. V_th is not scaled with the width.
+#
+# Between two V_SB lines, the columns of the points section are blended at
+# the same V_GS - V_th rather than at the same V_GS: V_th is blended
+# linearly between the lines, and each line is read at the point's V_GS
+# moved by its own V_th less that blend. Blending at the same V_GS read
+# I_D and g_m of the hv PMOS up to 4% low between V_SB = 0.1 and 0.2 V,
+# where the lines lie 0.1 V and about 40 mV of V_th apart. Where a moved
+# V_GS would leave the table, every line is read at the point's V_GS.
 proc elver::lut::value {table column point} {
     variable sections
     variable geometric
@@ -839,26 +875,40 @@ proc elver::lut::value {table column point} {
             dict set steps $axis {0 0 0.0}
         }
     }
-    lassign [dict get $steps vgs] g0 g1 gf
-    lassign [dict get $steps vds] d0 d1 df
     lassign [dict get $steps vsb] s0 s1 sf
-    set count [llength [field $table vgs]]
-    set bySource {}
-    foreach s [lsort -integer -unique [list $s0 $s1]] {
-        set rows [dict get [Block $table $corner $temp [lindex [field $table vsb] $s]] $section]
-        set byDrain {}
-        foreach d [lsort -integer -unique [list $d0 $d1]] {
-            switch -- $section {
-                sweep  { set low [lindex $rows $d $position]; set high $low }
-                charge { set low [lindex $rows $g0 $position]; set high [lindex $rows $g1 $position] }
-                points {
-                    set low [lindex $rows [expr {$d * $count + $g0}] $position]
-                    set high [lindex $rows [expr {$d * $count + $g1}] $position]
-                }
-            }
-            lappend byDrain [Mix $low $high $gf [expr {$column in [dict get $geometric vgs]}]]
+    set lines [lsort -integer -unique [list $s0 $s1]]
+    set read [dict create]
+    foreach s $lines {
+        dict set read $s [dict get $steps vgs]
+    }
+    if {$section eq "points" && [llength $lines] == 2} {
+        set vgs [dict get $point vgs]
+        set threshold [dict create]
+        set place [lsearch -exact [dict get $sections points] vth]
+        foreach s $lines {
+            dict set threshold $s [Line $table $corner $temp $s $section $place vth [dict get $steps vgs] [dict get $steps vds]]
         }
-        lappend bySource [Mix [lindex $byDrain 0] [lindex $byDrain end] $df [expr {$column in [dict get $geometric vds]}]]
+        set blended [Mix [dict get $threshold $s0] [dict get $threshold $s1] $sf 0]
+        if {$column eq "vth"} {
+            return $blended
+        }
+        set values [field $table vgs]
+        set moved [dict create]
+        foreach s $lines {
+            set shifted [expr {$vgs + [dict get $threshold $s] - $blended}]
+            if {[catch {Bracket $values $shifted vgs} step]} {
+                set moved {}
+                break
+            }
+            dict set moved $s $step
+        }
+        if {[dict size $moved]} {
+            set read $moved
+        }
+    }
+    set bySource {}
+    foreach s $lines {
+        lappend bySource [Line $table $corner $temp $s $section $position $column [dict get $read $s] [dict get $steps vds]]
     }
     set result [Mix [lindex $bySource 0] [lindex $bySource end] $sf [expr {$column in [dict get $geometric vsb]}]]
     if {$column eq "vth"} {
@@ -867,48 +917,75 @@ proc elver::lut::value {table column point} {
     return [expr {$result * [Scale $table $point]}]
 }
 
+# Blend a column along V_GS and V_DS on one V_SB line, from the brackets of both
+proc elver::lut::Line {table corner temp s section position column vgsStep vdsStep} {
+    variable geometric
+    lassign $vgsStep g0 g1 gf
+    lassign $vdsStep d0 d1 df
+    set count [llength [field $table vgs]]
+    set rows [dict get [Block $table $corner $temp [lindex [field $table vsb] $s]] $section]
+    set byDrain {}
+    foreach d [lsort -integer -unique [list $d0 $d1]] {
+        switch -- $section {
+            sweep  { set low [lindex $rows $d $position]; set high $low }
+            charge { set low [lindex $rows $g0 $position]; set high [lindex $rows $g1 $position] }
+            points {
+                set low [lindex $rows [expr {$d * $count + $g0}] $position]
+                set high [lindex $rows [expr {$d * $count + $g1}] $position]
+            }
+        }
+        lappend byDrain [Mix $low $high $gf [expr {$column in [dict get $geometric vgs]}]]
+    }
+    return [Mix [lindex $byDrain 0] [lindex $byDrain end] $df [expr {$column in [dict get $geometric vds]}]]
+}
+
 # Find V_GS at which the drain current is the point's id
+#
+# The search inverts value, so that a V_GS found here gives the point's
+# current back there. Blending V_GS between V_DS lines instead read V_GS
+# 2 to 3 mV high at V_DS = 0.044 V, where the current is nearly
+# proportional to V_DS.
 proc elver::lut::vgs {table point} {
     lassign [Where $table $point {id vds vsb}] corner temp
     set current [dict get $point id]
     if {![string is double -strict $current] || $current <= 0} {
         table_error "drain current $current must be a positive number"
     }
-    set current [expr {$current / [Scale $table $point]}]
-    lassign [Bracket [field $table vds] [dict get $point vds] vds] d0 d1 df
-    lassign [Bracket [field $table vsb] [dict get $point vsb] vsb] s0 s1 sf
+    Bracket [field $table vds] [dict get $point vds] vds
+    Bracket [field $table vsb] [dict get $point vsb] vsb
     if {[dict get $point vds] <= 0} {
         table_error "no drain current flows at V_DS = 0"
     }
-    set vgs [field $table vgs]
-    set count [llength $vgs]
-    set bySource {}
-    foreach s [lsort -integer -unique [list $s0 $s1]] {
-        set rows [dict get [Block $table $corner $temp [lindex [field $table vsb] $s]] points]
-        set byDrain {}
-        foreach d [lsort -integer -unique [list $d0 $d1]] {
-            set found ""
-            for {set g 0} {$g < $count - 1} {incr g} {
-                set low [lindex $rows [expr {$d * $count + $g}] 1]
-                set high [lindex $rows [expr {$d * $count + $g + 1}] 1]
-                if {$low <= $current && $current <= $high && $high > $low} {
-                    if {$low > 0} {
-                        set fraction [expr {log($current / $low) / log($high / $low)}]
-                    } else {
-                        set fraction [expr {($current - $low) / ($high - $low)}]
-                    }
-                    set found [expr {[lindex $vgs $g] + $fraction * ([lindex $vgs $g+1] - [lindex $vgs $g])}]
-                    break
-                }
-            }
-            if {$found eq ""} {
-                table_error "drain current [dict get $point id] A is outside the table at V_DS = [lindex [field $table vds] $d], V_SB = [lindex [field $table vsb] $s]"
-            }
-            lappend byDrain $found
-        }
-        lappend bySource [Mix [lindex $byDrain 0] [lindex $byDrain end] $df 0]
+    set lookup [dict remove $point id]
+    set values [field $table vgs]
+
+    # Find the grid step that holds the current, then bisect inside it
+    set low 0
+    set high [expr {[llength $values] - 1}]
+    set bottom [value $table id [dict replace $lookup vgs [lindex $values $low]]]
+    set top [value $table id [dict replace $lookup vgs [lindex $values $high]]]
+    if {$current < $bottom || $current > $top} {
+        table_error "drain current $current A is outside the table at V_DS = [dict get $point vds], V_SB = [dict get $point vsb]"
     }
-    return [Mix [lindex $bySource 0] [lindex $bySource end] $sf 0]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[value $table id [dict replace $lookup vgs [lindex $values $middle]]] <= $current} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set lower [lindex $values $low]
+    set upper [lindex $values $high]
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {($lower + $upper) / 2.0}]
+        if {[value $table id [dict replace $lookup vgs $middle]] <= $current} {
+            set lower $middle
+        } else {
+            set upper $middle
+        }
+    }
+    return [expr {($lower + $upper) / 2.0}]
 }
 
 # Return g_m/I_D at a point

@@ -11,18 +11,37 @@ proc elver::ngspice::run_error {message} {
     return -code error -errorcode {ELVER RUN} $message
 }
 
-# Return the path of run folder build/runs/NAME
+# Return the path of run folder NAME of this command
+#
+# Each command keeps its runs under build/runs/pPID, PID being its process
+# ID, so that two commands at once never share a run folder, even when they
+# run the same device, corner or sweep point.
 proc elver::ngspice::folder_path {name} {
     variable runs
     if {![regexp {^[A-Za-z0-9][A-Za-z0-9_.+-]*$} $name]} {
         error "run name '$name' must be one plain word"
     }
-    return [file join $runs $name]
+    return [file join $runs p[pid] $name]
 }
 
-# Make an empty run folder build/runs/NAME
+# Make an empty run folder NAME of this command
+#
+# A run folder of the same name left by a command that has ended is removed
+# first, so that only the latest run of each name stays, as a user reading a
+# failed run expects. A command still running keeps its own.
 proc elver::ngspice::folder {name} {
+    variable runs
     set folder [folder_path $name]
+    foreach parent [glob -nocomplain -types d -directory $runs p*] {
+        set owner [string range [file tail $parent] 1 end]
+        if {![string is digit -strict $owner] || $owner == [pid] || [file isdirectory /proc/$owner]} {
+            continue
+        }
+        catch {file delete -force [file join $parent $name]}
+        if {![llength [glob -nocomplain -directory $parent *]]} {
+            catch {file delete $parent}
+        }
+    }
     file delete -force $folder
     file mkdir $folder
     return $folder
