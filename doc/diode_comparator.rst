@@ -205,6 +205,32 @@ measured periods, and with 8 um neither did the block at ss, -40 C. The
 start-up is unchanged. Limiting PG's pull-down current rather than the
 start-up device (about 10 uA) is expected to give about 3 pC.
 
+Wake-up
+-------
+
+The wake row asks for a GATE that falls within 60 ns of a step to the settled
+rising trip + 5 mV. A 5 mV overdrive moves only about 70 to 80 nA into COMP,
+and in 60 ns that is 4.8 fC: 0.2 V on the schematic's COMP of about 24 fF,
+and 64 mV on the extracted one of about 75 fF. Neither reaches the first
+inverter's threshold, so no sizing of the present core meets the row. It
+needs COMP's swing held to some tens of millivolts, and a second gain stage
+on a small node (the secondary stage in ``signoff/pending``).
+
+Three attempts were run outside CI, and none stays in the block.
+
+1. The clamp on COMP of the turn-off delay's first attempt: the wake
+   testbench still read its 8 us bound at every corner.
+2. The weaker start-ups of "Enable charge": they only slowed the reference.
+3. I1 at a threshold of about 0.55 V (I1P 0.5 um, I1N 3 um, both 0.45 um
+   long), on the schematic of commit eabaa4c. With the bias settled (EN
+   raised 7 us before the step), a step to the rising trip + 5 mV pulled
+   GATE low after 259 ns at tt, 235 ns at ss, -40 C and 277 ns at ff, 85 C,
+   against 302, 260 and 347 ns with the I1 of the block. The wake testbench
+   still read its 8 us bound at all three corners, because I1N's larger
+   gate adds to COMP what the lower threshold saves. The turn-off delay rose
+   from 183 to 230 ns at tt on the schematic, because COMP must now fall
+   further before GATE rises.
+
 Gate driver
 -----------
 
@@ -286,7 +312,8 @@ COMP is slewed by the release current 2 (i_P2 - i_HYST), 0.45 uA at tt,
 through its own and its wiring's capacitance. The wake-up row asks for a
 response within 60 ns to a step 5 mV above the settled trip, and the core
 takes 255 to 372 ns for that on the schematic even with its bias settled, so
-the wake testbench reads its 8 us bound at every corner. The enable charge
+the wake testbench reads its 8 us bound at every corner ("Wake-up" gives the
+analysis and its three attempts). The enable charge
 comes from the start-up, as "Enable charge" explains. The efficiency at
 127 mV fails through the late release in the receiver, as the receiver
 testbench section explains. The turn-on delay meets its row because the delay testbench

@@ -41,8 +41,9 @@ The command exits with status 2, and writes nothing, on a missing or
 garbled value, an unknown option, corner or grid, a device that the kit does
 not have, a length below 0.45 um, or a ``PDK_ROOT`` without ``ihp-sg13g2``.
 It exits with status 1 when a run fails and names the run folder under
-``build/runs/``, where the deck, the kit's ``.spiceinit`` and
-``ngspice.out`` can be read.
+``build/runs/pPID/``, PID being the command's process ID, where the deck, the
+kit's ``.spiceinit`` and ``ngspice.out`` can be read. Two commands at once,
+even for the same device and corner, run in folders of their own.
 
 What a table holds
 ~~~~~~~~~~~~~~~~~~
@@ -62,8 +63,8 @@ Axis     Full grid                                          Coarse grid
 V_GS     0 to 1.8 V in 10 mV steps                          50 mV steps
 V_DS     0 to 40 mV in 10 mV steps, then 50 mV to 1.8 V     0, 50 mV, then
          in 50 mV steps                                     0.3 V steps
-V_SB     −0.3 and −0.2 V, −0.1 to 0.1 V in 10 mV steps,     nine values from
-         0.2 to 0.6 V in 0.1 V steps                        −0.3 to 0.6 V
+V_SB     −0.3 to −0.15 V in 50 mV steps, −0.1 to 0.1 V      nine values from
+         in 10 mV steps, 0.2 to 0.6 V in 0.1 V steps        −0.3 to 0.6 V
 =======  ================================================  ===================
 
 A negative V_SB forward-biases the source junction. The pair of the
@@ -114,9 +115,18 @@ Command                               Returns
 Values are interpolated linearly in V_GS, V_DS and V_SB. Drain current,
 g_m and g_ds are interpolated in the log of their magnitude along V_GS and
 V_SB, and the junction currents along V_DS and V_SB as well, because they
-change by decades there. Corners and temperatures are never interpolated. A
+change by decades there. Between two V_SB lines, the columns of the points
+section (I_D, g_m, g_ds and C_gg) are blended at the same V_GS − V_th, not at
+the same V_GS: V_th is blended linearly between the lines, and each line is
+read at the point's V_GS moved by its own V_th less that blend. Where a moved
+V_GS would leave the table, both lines are read at the point's V_GS.
+``vgs`` inverts ``value`` by bisection, so that the V_GS it finds gives the
+point's current back. Corners and temperatures are never interpolated. A
 point outside the grid, a corner or temperature that the table lacks, or a
-current beyond the table stops the lookup with an error. ``load`` refuses a
+current beyond the table stops the lookup with an error. ``load`` keeps a
+table's handle and the blocks read so far while the file's size and the CRC-32
+of its bytes are the same, so a table rewritten within the same second is
+read again. It refuses a
 table made from other model files than the kit's in use, because the header
 records the CRC-32 of ``cornerMOShv.lib``, ``sg13g2_moshv_mod.lib``,
 ``sg13g2_moshv_parm.lib`` and ``psp103.osdi``.
@@ -124,29 +134,39 @@ records the CRC-32 of ``cornerMOShv.lib``, ``sg13g2_moshv_mod.lib``,
 Accuracy
 ~~~~~~~~
 
-``tests/test_lut.tcl`` compares tables of both devices with direct ngspice
-operating points at three points that lie between grid lines on every axis.
-The table below gives the largest deviation over both devices, from
-``tclsh tests/run.tcl lut`` at commit c9237e5. Drain currents were read at
+``tests/test_lut.tcl`` compares full tables of both devices with direct
+ngspice operating points at eleven points that lie between grid lines on
+every axis, each at all five corners and all three temperatures (330
+comparisons). Six of the points lie between the V_SB lines that are 0.1 V or
+50 mV apart, in weak, moderate and strong inversion and in the linear
+region. The table below gives the largest deviation over all of them, from
+``tclsh tests/run.tcl lut`` at commit 27138e1. Drain currents were read at
 the drain source, and g_m and g_ds were taken from them by differences of
-1 mV.
+1 mV. Each bound is held by a test just inside it and one just past it.
 
-===============  ================================  ===========  ==========
-Figure           Points                            Largest      Bound
-===============  ================================  ===========  ==========
-I_D              tt at 27 °C (V_SB = 44 and        0.28%        2%
-                 −25 mV), ss at 85 °C (0.25 V)
-V_GS for I_D     same                              0.70 mV      1 mV
-g_m              same                              0.35%        2%
-g_ds             same                              1.3%         5%
-C_gg             same                              0.02%        2%
-V_th             same                              0.19 mV      1 mV
-I_JS, I_JD       same                              1.9%         5%
-Q_G              0.9 and 1.8 V, tt at 27 °C        0.89%        2%
-===============  ================================  ===========  ==========
+===============  =========================================  ===========  ======
+Figure           Where the largest deviation lies           Largest      Bound
+===============  =========================================  ===========  ======
+I_D              PMOS, ss, −40 °C, V_SB = 0.153 V, weak     +0.84%       2%
+V_GS for I_D     NMOS, ff, 85 °C, V_SB = 0.25 V, strong     +0.67 mV     1 mV
+g_m              PMOS, ss, −40 °C, V_SB = 0.153 V, weak     +0.81%       2%
+g_ds             PMOS, sf, 85 °C, V_SB = −21.5 mV           +3.1%        5%
+C_gg             NMOS, ff, 85 °C, V_SB = 0.153 V            +0.09%       2%
+V_th             PMOS, fs, 85 °C, V_SB = 0.154 V            −0.21 mV     1 mV
+I_JS, I_JD       PMOS, tt, −40 °C, V_SB = 0.153 V (I_JS)    +4.7%        5%
+g_m/I_D          PMOS, ss, −40 °C, V_SB = 0.25 V            −0.13%       3%
+Q_G              0.9 and 1.8 V, tt at 27 °C                 −0.89%       2%
+===============  =========================================  ===========  ======
 
-The largest V_GS and V_th errors lie at V_SB = 0.25 V, where the V_SB steps
-are 0.1 V. Q_G is compared with the integral of the gate current of a 1 us
+Before this comparison was widened, the table blended every line at the same
+V_GS and stepped V_SB by 0.1 V below −0.1 V. A probe of seven of these points
+outside CI (on the tables of commit eabaa4c) read the hv PMOS I_D up to 3.1%,
+g_m up to 4.3% and g_ds up to 3.9% low, at −40 °C, V_SB = −0.254 V and at
+0.154 V. Blending at the same V_GS − V_th brought those within 1.2%, but the
+source junction current at V_SB = −0.254 V still read up to 7.3% high at
+27 and 85 °C. The lines at −0.25 and −0.15 V mend it.
+
+Q_G is compared with the integral of the gate current of a 1 us
 ramp (drain, source and bulk grounded), which gives Q_G/V at 1.8 V of 1.99 fF/um for the hv NMOS and
 1.73 fF/um for the hv PMOS at L = 0.45 um.
 
@@ -163,24 +183,26 @@ of about 1.4.
 Time and size
 ~~~~~~~~~~~~~
 
-A full table of one device at one length holds 3.1 million points (181 by
-41 by 28 by three temperatures by five corners) and is 230,114,324 bytes
-(219.5 MiB). The times below are whole-process wall times of
-``bin/elver-size lut -dev DEVICE -l 0.45u``, the median of three runs on
-2026-12-20 at commit c9237e5, on the 8-core machine of the project and with
-``taskset -c 0,1`` on two of its cores.
+A full table of one device at one length holds 3.3 million points (181 by
+41 by 30 by three temperatures by five corners) and is 246,551,026 bytes
+(235.1 MiB). The times below are whole-process wall times of
+``bin/elver-size lut -dev DEVICE -l 0.45u`` with ``taskset -c 0,1`` on two
+cores of the 8-core machine of the project, the median of three runs on
+2026-12-21. The runs before the two V_SB lines were added (commit eabaa4c)
+and after them (commit 27138e1) were interleaved, while other work ran on
+the other six cores.
 
 ================  ==============  ==============
-Device            8 cores         2 cores
+Device            28 V_SB lines   30 V_SB lines
 ================  ==============  ==============
-sg13_hv_nmos      21.8 s          45.9 s
-sg13_hv_pmos      21.3 s          34.3 s
+sg13_hv_nmos      40.9 s          44.1 s
+sg13_hv_pmos      40.6 s          43.8 s
 ================  ==============  ==============
 
-ngspice takes about 11 to 15 s for the 623,000 device points of one corner,
-and five corner runs on two cores take three rounds. The aim of 30 s on two
-cores is not met, and the ``signoff/pending`` row ``elver:lut:time`` holds
-it open. Runs of the same deck varied by up to 30% on this machine.
+ngspice takes about 11 to 15 s for each corner, and five corner runs on two
+cores take three rounds. The aim of 30 s on two cores is not met, and the
+``signoff/pending`` row ``elver:lut:time`` holds it open. Runs of the same
+deck varied by up to 30% on this machine.
 
 File format
 ~~~~~~~~~~~

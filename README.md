@@ -32,7 +32,7 @@ A command that is not built yet prints one line on stderr, writes nothing and ex
 | 1 | a simulation failed, and the message names its run folder, or the width sweep of `stage -check` or the trip or turn-off check of `comp -check` failed |
 | 2 | a missing value, a garbled number, an unknown option or command, a device that the kit does not have, or a length below the device minimum (0.45 um for both hv devices), and nothing is written |
 
-Every ngspice run has its own folder, `build/runs/NAME`, which holds the deck, a copy of the kit's `.spiceinit` and the output in `ngspice.out`. ngspice is run there with `PDK=ihp-sg13g2` and one thread. A run fails on a non-zero exit or on any line of output that begins with `Error`.
+Every ngspice run has its own folder, `build/runs/pPID/NAME`, PID being the process ID of the command, so two commands at once never share a run folder. It holds the deck, a copy of the kit's `.spiceinit` and the output in `ngspice.out`. A command that makes a run removes the folders of that name left by commands that have ended, so the latest run of each name stays. ngspice is run there with `PDK=ihp-sg13g2` and one thread. A run fails on a non-zero exit or on any line of output that begins with `Error`.
 
 ## Make targets
 
@@ -70,7 +70,8 @@ Inside a test file, `$::root` is the repository root and every file of `lib/elve
 | `expect_failure RESULT CODE PATTERN` | raises an error unless a `run_command` result has exit status CODE and one stderr line matching the glob PATTERN |
 | `slurp PATH` | returns the bytes of a file |
 | `fake_command FOLDER NAME BODY` | writes an executable shell script NAME with BODY into FOLDER and returns FOLDER, to put first on PATH |
-| `bench_values RUN BENCH CELL NAMES ?SEED? ?CORNER?` | runs a signoff bench on a cell netlist in `build/runs/RUN` at tt, 27 °C or at the sign-off corner `ss_cold` or `ff_hot` with its kit extremes, with GATE loaded by M_P of the stage design point, and returns the named figures (`$ROOT` in the deck names the repository root, as in a signoff run) |
+| `bench_values RUN BENCH CELL NAMES ?SEED? ?CORNER?` | runs a signoff bench on a cell netlist in the run folder RUN of the test process at tt, 27 °C or at the sign-off corner `ss_cold` or `ff_hot` with its kit extremes, with GATE loaded by M_P of the stage design point, and returns the named figures (`$ROOT` in the deck names the repository root, as in a signoff run) |
+| `ended_run NAME` | returns the run folder NAME of the one command that has ended and holds it, as after a command run with `run_command`, and raises if none or more than one does |
 | `expect_within FIGURES NAME EXPECTED LIMIT` | raises an error unless one figure of a dict lies within an absolute limit of EXPECTED |
 
 A case name must be one word and must be unique across all files. A case that is known to fail stays in its file and is listed in `tests/misses.txt` with the case name, a space and the reason. A listed case that fails prints `miss NAME (listed)` and is not counted as failed. A listed case that passes is counted as passed and reported as `listed miss now passes`, so its line can be removed.
