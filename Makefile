@@ -15,15 +15,17 @@ PAIR_TABLE = build/lut/sg13_hv_pmos_2u.lut
 STAGE = -f0 125k -q 29 -rs 9.66 -vemf 261m -vrect 1.8
 COMP = -vrect 1.8 -iq 5u -trip 25m
 SIGNED_OFF = $(COMP) -hyst 30m
+CACE_VERSION = 2.13.0
+CACE_VENV = build/cace-venv
 
 # Commands that apt installs, with their Debian package
-APT_TOOLS = tclsh:tcl rsync:rsync patch:patch gnuplot:gnuplot-nox
+APT_TOOLS = tclsh:tcl rsync:rsync patch:patch gnuplot:gnuplot-nox python3:python3
 
 # EDA tools are taken from the machine only, because signoff runs the
 # builds on PATH and a second copy from apt would differ from them.
 MACHINE_TOOLS = ngspice xschem magic netgen klayout signoff
 
-.PHONY: all deps netlist schematic layout stage comp sizing views test signoff clean
+.PHONY: all deps netlist schematic layout stage comp sizing views test signoff clean cace sheet
 
 all: deps
 	$(MAKE) netlist layout stage comp
@@ -41,6 +43,9 @@ deps:
 	if ! echo "$$tcllib_check" | tclsh > /dev/null 2>&1; then
 	    packages+=(tcllib)
 	fi
+	if ! python3 -c 'import ensurepip, venv' > /dev/null 2>&1; then
+	    packages+=(python3-venv)
+	fi
 
 	# Install them with apt-get
 	if (( $${#packages[@]} )); then
@@ -52,7 +57,7 @@ deps:
 	    apt-get update -qq
 	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends "$${packages[@]}"
 	else
-	    echo "deps: tclsh, rsync, patch, gnuplot and tcllib are present"
+	    echo "deps: tclsh, rsync, patch, gnuplot, tcllib and python3 with venv are present"
 	fi
 
 	# Check the machine tools and the kit
@@ -125,6 +130,18 @@ layout:
 
 test:
 	$(TCLSH) tests/run.tcl
+
+# Install CACE from PyPI into build/, at the version that the datasheet was run with
+cace: $(CACE_VENV)/bin/cace
+
+$(CACE_VENV)/bin/cace:
+	python3 -m venv $(CACE_VENV)
+	$(CACE_VENV)/bin/pip install --quiet cace==$(CACE_VERSION)
+	$(CACE_VENV)/bin/cace --version
+
+# Write the datasheet and run it with CACE on the schematic netlist
+sheet: cace
+	PATH="$(CURDIR)/$(CACE_VENV)/bin:$$PATH" bin/elver-size sheet comp -runner cace
 
 # Copy the rebuilt hand-over views over the committed ones
 views: netlist layout

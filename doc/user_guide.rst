@@ -120,8 +120,8 @@ section (I_D, g_m, g_ds and C_gg) are blended at the same V_GS − V_th, not at
 the same V_GS: V_th is blended linearly between the lines, and each line is
 read at the point's V_GS moved by its own V_th less that blend. Where a moved
 V_GS would leave the table, both lines are read at the point's V_GS.
-``vgs`` inverts ``value`` by bisection, so that the V_GS it finds gives the
-point's current back. Corners and temperatures are never interpolated. A
+``vgs`` solves for V_GS on each V_SB line, with the current blended along
+V_DS as ``value`` blends it, and blends the V_GS of the two lines linearly. Corners and temperatures are never interpolated. A
 point outside the grid, a corner or temperature that the table lacks, or a
 current beyond the table stops the lookup with an error. ``load`` keeps a
 table's handle and the blocks read so far while the file's size and the CRC-32
@@ -603,3 +603,96 @@ corner, with 40 mismatch samples at each for the trip rows. Against it:
   1.44 mV against 1.46 to 1.61 mV. The pair's own term, 0.88 mV, already
   exceeds the measured rising sigma at some corners, so the prediction is
   kept as a conservative bound.
+
+Datasheet (sheet)
+~~~~~~~~~~~~~~~~~
+
+``elver-size sheet comp`` writes the comparator's CACE datasheet,
+``designs/diode_comparator/cace/diode_comparator.yaml``, and one xschem
+testbench template for each signoff bench under
+``designs/diode_comparator/cace/templates/``. It then runs the datasheet on
+the schematic netlist and prints the results table, which it also writes to
+``build/sheet/results.md`` with every run's value in ``values.csv``::
+
+    make cace                                # CACE 2.13.0 into build/cace-venv
+    PATH=$PWD/build/cace-venv/bin:$PATH elver-size sheet comp
+    elver-size sheet comp -runner plain -jobs 2 -p trip_rise,hysteresis
+
+The datasheet holds one parameter for each row of
+``signoff/diode_comparator.limits.toml`` and ``signoff/diode_comparator.toml``,
+binding and stretch alike, in the order of those files. A stretch row carries
+``fail: false``. Every parameter has three conditions: ``corner`` (the names
+of the limits file, tt at 27 C and the four process corners at -40 and
+85 C), ``models`` (``nominal``, or ``mismatch`` for the sampled rows) and
+``seed`` (1, or 1 to 40 for the sampled rows). The corners are not a product
+of process and temperature, so each template loads a section
+``CORNER_MODELS`` of the generated ``templates/corners.lib``, which holds the
+kit's sections, ``.temp`` and ``vdd`` of that corner. The 3-sigma rows are
+collated over the seeds by ``scripts/three_sigma.py``.
+
+A template is made from its signoff deck, so a stimulus is written once. The
+deck's text goes unchanged into a code block of the template, and the
+comparator is placed as an instance of its symbol. The template adds the
+corner's section, the seed and the DUT netlist as CACE placeholders, and a
+line after each judged figure that writes it to CACE's data file. The
+receiver's event figures are written by ``scripts/post.tcl``, which runs the
+bench's own post script as signoff does. A test checks every template against
+its deck line by line.
+
+With ``cace`` on your PATH the command runs CACE on the datasheet, reads each
+run's conditions and data file, and checks CACE's own verdicts against the
+table. Without it, or with ``-runner plain``, its own runner netlists each
+template once with xschem, fills in the conditions, and runs ngspice on
+``-jobs`` workers, one run folder a worker and one thread a run. The plain
+runner reads only the fields that the writer produces, and refuses any other
+field, a missing one or a garbled value with exit status 2. Parameters that
+need the same deck share a run, so the whole datasheet is 423 ngspice runs
+against CACE's 1197. On 6 cores CACE took 5 min 40 s and the plain runner
+2 min 19 s, and both gave the same value for every one of the 1251 results
+(runs outside CI on the tree of commit e69d2e1 with the sheet command added).
+``threshold_emf`` has no bench yet, and ``area`` needs the layout, so both
+are listed without a value.
+
+The schematic figures differ from the signed-off ones after extraction. On
+the schematic the turn-on delay reads 9.5 ns (19.4 ns extracted), the
+efficiency at 261 mV 73.3% (56.0%), and the turn-off delay 219 ns (565 ns).
+The falling trip's mean + 3 sigma reads +0.49 mV at ss, -40 C on the
+schematic against -0.93 mV after extraction, both over 40 seeds. The kit
+scales each device's threshold mismatch with its whole area, so a
+four-finger device split into four instances by the extraction has the same
+spread, but the same seeds then draw other values. Sigma differs by about 30%
+between the two sets, within the sampling error of 40 samples (about 11%
+each), so the row's margin is smaller than the uncertainty of its own
+estimate.
+
+Datasheet from a signoff run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After a whole signoff run, you write the datasheet section of
+``doc/diode_comparator.rst`` from its results::
+
+    elver-size sheet comp -from build/signoff/diode_comparator
+
+The command rewrites only the lines between ``.. datasheet begin`` and
+``.. datasheet end``, and draws ``doc/images/diode_comparator_trips.png``
+and ``doc/images/diode_comparator_mismatch.png`` with gnuplot. The section
+lists every row of ``spec/table.md`` in the run's order, with the worst
+value, its corner and the margin to the nearer limit, positive when the row
+is met. A line below the table names the commit of the run folder's tree,
+read with git and marked "with local changes" when a tracked file differs,
+and the date of ``report.json``.
+
+Each table row is matched to its spec in ``signoff/diode_comparator.toml``
+by its description. The 3-sigma rows of the rising trip and the hysteresis
+share one description, so they are told apart by their limits. The
+histogram shows the falling trips of the mismatch samples at the corner
+where ``trip_fall_3sigma`` is worst, read from their ``run.log`` files.
+Sigma is the sample standard deviation (n - 1), as in signoff, and the
+command fails when the samples do not give the run's own figure.
+
+The command exits with status 2, and writes nothing, when a file of the run
+is missing or garbled, a row matches no spec or a spec has no row, the
+limits of the configuration differ from the run's, a sample log lacks its
+figure, or the document does not hold each marker once. It exits with
+status 1 when gnuplot fails, and names the run folder under
+``build/runs/pPID/``.

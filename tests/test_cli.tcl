@@ -6,26 +6,6 @@ proc stderr_lines {text} {
     return [llength [split [string trimright $text \n] \n]]
 }
 
-# List the files that the commands write, with size and time
-proc snapshot {} {
-    set result {}
-    set folders {}
-    foreach folder {build/lut designs/receiver designs/diode_comparator} {
-        lappend folders [file join $::root $folder]
-    }
-    while {[llength $folders]} {
-        set folders [lassign $folders folder]
-        foreach path [lsort [glob -nocomplain -directory $folder *]] {
-            if {[file isdirectory $path]} {
-                lappend folders $path
-            } else {
-                lappend result $path [file size $path] [file mtime $path]
-            }
-        }
-    }
-    return $result
-}
-
 # Print usage on -help
 foreach word {-help help} {
     check cli_help_$word {
@@ -53,23 +33,6 @@ check cli_no_command {
     expect {$code == 2}
     expect_equal $stdout ""
     expect {[stderr_lines $stderr] == 1}
-}
-
-# Stop each unbuilt command without writing
-set before [snapshot]
-foreach {command arguments} {
-    sheet {comp}
-} {
-    check cli_unbuilt_$command {
-        if {[elver::cli::built $command]} {
-            error "$command is built, so this case no longer applies"
-        }
-        lassign [run_command $tool $command {*}$arguments] code stdout stderr
-        expect {$code == 2}
-        expect_equal $stdout ""
-        expect_equal $stderr "elver-size: $command is not built yet\n"
-        expect_equal [snapshot] $before
-    }
 }
 
 # Parse options against a table

@@ -11,8 +11,8 @@ point iq_worst 4.96u
 point i0 702.9n
 point ip2 527.2n
 point ihyst 300n
-point trip_rise 24.98m
-point trip_fall -5.022m
+point trip_rise 24.99m
+point trip_fall -5.024m
 
 # Enable inverter
 device ENP w 1u l 0.45u ng 1
@@ -46,8 +46,8 @@ device MDG w 0.5u l 0.45u ng 1
 device MDC w 0.5u l 0.45u ng 1
 
 # Comparator core
-device MP1 w 26.24u l 2u ng 4
-device MP2 w 26.24u l 2u ng 4
+device MP1 w 26.22u l 2u ng 4
+device MP2 w 26.22u l 2u ng 4
 device MB w 10.545u l 16u ng 1
 device MPB w 5.27u l 8u ng 1
 device MN2 w 5.27u l 8u ng 2

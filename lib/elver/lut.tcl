@@ -941,51 +941,87 @@ proc elver::lut::Line {table corner temp s section position column vgsStep vdsSt
 
 # Find V_GS at which the drain current is the point's id
 #
-# The search inverts value, so that a V_GS found here gives the point's
-# current back there. Blending V_GS between V_DS lines instead read V_GS
-# 2 to 3 mV high at V_DS = 0.044 V, where the current is nearly
-# proportional to V_DS.
+# On each V_SB line the current is blended along V_DS as value blends it,
+# and V_GS is solved inside the V_GS step that holds the current. Blending
+# the V_GS of each V_DS line instead read V_GS 2 to 3 mV high at
+# V_DS = 0.044 V, where the current is nearly proportional to V_DS. The
+# V_GS of the two V_SB lines are blended linearly, which is what value's
+# blend at the same V_GS - V_th gives to first order.
 proc elver::lut::vgs {table point} {
     lassign [Where $table $point {id vds vsb}] corner temp
     set current [dict get $point id]
     if {![string is double -strict $current] || $current <= 0} {
         table_error "drain current $current must be a positive number"
     }
-    Bracket [field $table vds] [dict get $point vds] vds
-    Bracket [field $table vsb] [dict get $point vsb] vsb
+    set current [expr {$current / [Scale $table $point]}]
+    lassign [Bracket [field $table vds] [dict get $point vds] vds] d0 d1 df
+    lassign [Bracket [field $table vsb] [dict get $point vsb] vsb] s0 s1 sf
     if {[dict get $point vds] <= 0} {
         table_error "no drain current flows at V_DS = 0"
     }
-    set lookup [dict remove $point id]
-    set values [field $table vgs]
+    set vgs [field $table vgs]
+    set count [llength $vgs]
+    set bySource {}
+    foreach s [lsort -integer -unique [list $s0 $s1]] {
+        set rows [dict get [Block $table $corner $temp [lindex [field $table vsb] $s]] points]
 
-    # Find the grid step that holds the current, then bisect inside it
-    set low 0
-    set high [expr {[llength $values] - 1}]
-    set bottom [value $table id [dict replace $lookup vgs [lindex $values $low]]]
-    set top [value $table id [dict replace $lookup vgs [lindex $values $high]]]
-    if {$current < $bottom || $current > $top} {
-        table_error "drain current $current A is outside the table at V_DS = [dict get $point vds], V_SB = [dict get $point vsb]"
+        # Blend the two V_DS rows at one V_GS index
+        set drain [list $d0 $d1 $df]
+        set found ""
+        set previous ""
+        for {set g 0} {$g < $count} {incr g} {
+            set here [DrainBlend $rows $count $drain $g]
+            if {$previous ne "" && $previous <= $current && $current <= $here && $here > $previous} {
+                set found [Solve $rows $count $drain [expr {$g - 1}] $current \
+                    [lindex $vgs $g-1] [lindex $vgs $g]]
+                break
+            }
+            set previous $here
+        }
+        if {$found eq ""} {
+            table_error "drain current [dict get $point id] A is outside the table at V_DS = [dict get $point vds], V_SB = [lindex [field $table vsb] $s]"
+        }
+        lappend bySource $found
     }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[value $table id [dict replace $lookup vgs [lindex $values $middle]]] <= $current} {
+    return [Mix [lindex $bySource 0] [lindex $bySource end] $sf 0]
+}
+
+# Return the current of one V_SB line's rows at V_GS index g, blended along V_DS
+proc elver::lut::DrainBlend {rows count drain g} {
+    lassign $drain d0 d1 df
+    set low [lindex $rows [expr {$d0 * $count + $g}] 1]
+    if {$df == 0} {
+        return $low
+    }
+    set high [lindex $rows [expr {$d1 * $count + $g}] 1]
+    return [expr {$low + $df * ($high - $low)}]
+}
+
+# Solve for V_GS inside the step from index g to g + 1 by bisection
+#
+# Along V_GS each V_DS row is blended in the log of the current, as value
+# does, and the rows are then blended linearly along V_DS.
+proc elver::lut::Solve {rows count drain g current lower upper} {
+    lassign $drain d0 d1 df
+    set ends {}
+    foreach d [lsort -integer -unique [list $d0 $d1]] {
+        lappend ends [list [lindex $rows [expr {$d * $count + $g}] 1] [lindex $rows [expr {$d * $count + $g + 1}] 1]]
+    }
+    set low 0.0
+    set high 1.0
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        set byDrain {}
+        foreach pair $ends {
+            lappend byDrain [Mix {*}$pair $middle 1]
+        }
+        if {[Mix [lindex $byDrain 0] [lindex $byDrain end] $df 0] <= $current} {
             set low $middle
         } else {
             set high $middle
         }
     }
-    set lower [lindex $values $low]
-    set upper [lindex $values $high]
-    for {set step 0} {$step < 40} {incr step} {
-        set middle [expr {($lower + $upper) / 2.0}]
-        if {[value $table id [dict replace $lookup vgs $middle]] <= $current} {
-            set lower $middle
-        } else {
-            set upper $middle
-        }
-    }
-    return [expr {($lower + $upper) / 2.0}]
+    return [expr {$lower + ($low + $high) / 2.0 * ($upper - $lower)}]
 }
 
 # Return g_m/I_D at a point

@@ -1,0 +1,4 @@
+[[spec]]
+name = "first"
+corners = ["tt",
+    "ss_cold"]

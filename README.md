@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` first runs `make deps`, which installs the Debian packages that are missing (tcl, tcllib, rsync, patch and gnuplot-nox) with `apt-get` and stops with one line for each EDA tool that is not on PATH. Those tools are never installed from apt, because `signoff` runs the builds on PATH. `make` then writes the block netlist and the layout. `make test` runs the project's tests and ends with the line `N passed, N failed`.
+`make` first runs `make deps`, which installs the Debian packages that are missing (tcl, tcllib, rsync, patch, gnuplot-nox, and python3 with its venv module) with `apt-get` and stops with one line for each EDA tool that is not on PATH. Those tools are never installed from apt, because `signoff` runs the builds on PATH. `make` then writes the block netlist and the layout. `make test` runs the project's tests and ends with the line `N passed, N failed`.
 
 ## Commands
 
@@ -22,9 +22,9 @@ You run the tool as `bin/elver-size COMMAND -option value ...`, and `bin/elver-s
 | `lut` | `elver-size lut -dev sg13_hv_pmos -l 0.45u` | `build/lut/DEVICE_L.lut`, and with `-plot` two PNG plots of each table | built |
 | `stage` | `elver-size stage -f0 125k -q 29 -rs 9.66 -vemf 261m -vrect 1.8` | report on stdout, `designs/receiver/stage.tcl`, and with `-check` the width sweep of the receiver | built |
 | `comp` | `elver-size comp -vrect 1.8 -iq 5u -trip 25m -hyst 30m` | report on stdout, `designs/diode_comparator/sizing.tcl`, the xschem schematic and symbol, and with `-check` the trip bench on the schematic | built |
-| `sheet` | `elver-size sheet comp` | `designs/diode_comparator/cace/diode_comparator.yaml` | not built yet |
+| `sheet` | `elver-size sheet comp` | `designs/diode_comparator/cace/diode_comparator.yaml` with its testbench templates, and the results table in `build/sheet/results.md`; with `-from FOLDER` the datasheet section of `doc/diode_comparator.rst` from a signoff run | built |
 
-A command that is not built yet prints one line on stderr, writes nothing and exits with status 2. `stage` reads the tables of both devices at 0.45 um from `build/lut/`, and `comp` reads those and the `sg13_hv_pmos` table at the pair's length of 2 um, so run `lut` for them first (`make stage` and `make comp` do). `comp` also reads the stage design point for the GATE load, and `stage` reads the enabled current `iq` of the comparator's sizing. The device tables, the power stage and the comparator, with their options, accuracy and run time, are described in `doc/user_guide.rst`.
+`sheet comp` writes the CACE datasheet from the two signoff files and runs it on the schematic netlist, with CACE when `cace` is on your PATH and otherwise with its own runner of xschem and ngspice (`-runner plain`). Both give the same table. `-p` runs only some parameters, and `-from FOLDER` writes the datasheet section of `doc/diode_comparator.rst` and its two plots from a whole signoff run instead. `stage` reads the tables of both devices at 0.45 um from `build/lut/`, and `comp` reads those and the `sg13_hv_pmos` table at the pair's length of 2 um, so run `lut` for them first (`make stage` and `make comp` do). `comp` also reads the stage design point for the GATE load, and `stage` reads the enabled current `iq` of the comparator's sizing. The device tables, the power stage and the comparator, with their options, accuracy and run time, are described in `doc/user_guide.rst`.
 
 | Exit status | Meaning |
 |---|---|
@@ -48,6 +48,8 @@ Every ngspice run has its own folder, `build/runs/pPID/NAME`, PID being the proc
 | `make sizing` | rewrites the committed sizing, schematic and symbol at the signed-off point (`-trip 25m -hyst 30m`), after a change of `comp`; the comparator faults run it on their copies |
 | `make views` | copies the rebuilt schematic, symbol and LEF over the committed ones, after a change of sizing or layout |
 | `make test` | `tclsh tests/run.tcl` |
+| `make cace` | installs CACE 2.13.0 from PyPI into `build/cace-venv` |
+| `make sheet` | writes the datasheet and runs it with CACE on the schematic netlist (about 6 minutes on 6 cores) |
 | `make signoff` | `signoff run signoff/diode_comparator.toml` |
 | `make clean` | removes `build/` |
 
@@ -84,4 +86,4 @@ The last line of the run is the verdict. Only `SIGNOFF PASS` means the block is 
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages that are missing, creates the xschem folder in `HOME` (which may be empty), and runs `make deps`, `make netlist`, `make layout`, `make stage`, `make comp` and `make test`. It then runs `signoff run signoff/diode_comparator.toml` whole, prints `signoff/pending` and the wall time of each step, and fails when any step or signoff exits non-zero.
+`.ci/run` installs the Debian packages that are missing, creates the xschem folder in `HOME` (which may be empty), and runs `make deps`, `make netlist`, `make layout`, `make stage`, `make comp`, `make cace`, `make test` and `elver-size sheet comp -runner plain`. CACE runs the whole datasheet in 883 s on two cores (`taskset -c 0,1 make sheet` on 2026-12-21, at commit e69d2e1 with the sheet command added), which with signoff would leave too little of the hour, so CI runs CACE on one parameter in the test that compares it with the plain runner. It then runs `signoff run signoff/diode_comparator.toml` whole, prints `signoff/pending` and the wall time of each step, and fails when any step or signoff exits non-zero.
