@@ -17,6 +17,7 @@ COMP = -vrect 1.8 -iq 5u -trip 25m
 SIGNED_OFF = $(COMP) -hyst 30m
 CACE_VERSION = 2.13.0
 CACE_VENV = build/cace-venv
+PYTHON_EXE ?= python3
 
 # Commands that apt installs, with their Debian package
 APT_TOOLS = tclsh:tcl rsync:rsync patch:patch gnuplot:gnuplot-nox python3:python3
@@ -25,7 +26,7 @@ APT_TOOLS = tclsh:tcl rsync:rsync patch:patch gnuplot:gnuplot-nox python3:python
 # builds on PATH and a second copy from apt would differ from them.
 MACHINE_TOOLS = ngspice xschem magic netgen klayout signoff
 
-.PHONY: all deps netlist schematic layout stage comp sizing views test signoff clean cace sheet
+.PHONY: all deps netlist schematic layout check-layout stage comp sizing views test signoff clean cace sheet
 
 all: deps
 	$(MAKE) netlist layout stage comp
@@ -127,6 +128,10 @@ layout:
 	rm -f $(GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $(LAYOUT_SCRIPT) < /dev/null
 	test -s $(GDS) || { echo "layout: Magic wrote no $(GDS)"; exit 1; }
+
+# Check the pair and mirror as drawn, with KLayout's Python
+check-layout:
+	$(PYTHON_EXE) scripts/check_layout.py $(GDS)
 
 test:
 	$(TCLSH) tests/run.tcl

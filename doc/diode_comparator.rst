@@ -245,6 +245,16 @@ When EN is low, MDPG pulls PG to VRECT and MDNB pulls NB to ground, which turns
 off every current source. MDG pulls G to VRECT, which turns off MP1, and MDC
 pulls COMP to ground, so GATE sits at VRECT.
 
+The block has no secondary stage between COMP and the driver. The three
+inverters alone give a turn-on delay of 19.4 ns at the slowest corner after
+extraction, well inside its 60 ns row, because the delay testbench drives VSW
+300 mV past VRECT. The same stage is what the turn-off delay and wake rows
+lack, and those are unmet: both move COMP by a small current over its whole
+swing ("Turn-off delay" and "Wake-up"). A gain stage on a small node, with
+COMP's swing held to some tens of millivolts, is the next change of the core,
+and until it is drawn the row ``elver:driver:secondary_stage`` stays in
+``signoff/pending``.
+
 Supply current
 --------------
 
@@ -268,6 +278,50 @@ MN1 (COMP high only)            MN1          0.46 uA
 With COMP low the block draws 3.36 uA, and the supply testbench reads
 3.84 uA with COMP high. ``comp`` predicts 3.79 uA at tt and 4.96 uA at
 ff, -40 C.
+
+Layout
+------
+
+``designs/diode_comparator/layout/diode_comparator.tcl`` draws the block in
+Magic from the sizing, 15424 um2 in its bounding box. MP1 and MP2 are drawn as
+single fingers of 6.56 um x 2 um, ABBA in one row and BAAB in the other, with
+a dummy at each row end, in one n-well inside an n-tap ring tied to VRECT.
+MN1 and MN2 form one row of 2.64 um x 8 um fingers, interdigitated by drain
+strip (AA BB AA) with a dummy at each end, inside a p-tap ring on VSS. The
+kit's generator rounds the finger widths to its grid, 6.56 um against
+6.555 um in the sizing, which LVS accepts.
+
+``make check-layout`` runs ``scripts/check_layout.py`` on the GDS with
+KLayout's Python. It finds the devices and their nets in the drawing itself,
+through KLayout's net tracing and the top cell's port labels, and prints one
+line a rule. It exits with status 1 when a rule fails and 2 when it cannot
+read the GDS, a layer, a port label or a device.
+
+=========================  ====================================================
+Rule                       Passes when
+=========================  ====================================================
+pair_ring                  one n-tap shape with a hole encloses every finger
+                           of MP1 and MP2 and the end dummies, and its
+                           contacts are all on VRECT
+pair_fingers               MP1 and MP2 have as many fingers, each of the same
+                           W and L within 0.001 um
+pair_centroid              the centroids of MP1's and MP2's fingers lie
+                           within 0.01 um in x and in y
+pair_dummies               beyond each end of each row the next hv PMOS is a
+                           dummy with its gate on VRECT and the row's W and L
+mirror_ring                as pair_ring, a p-tap ring on VSS around MN1 and
+                           MN2
+mirror_fingers             every finger of MN1 and MN2 has the same W and L
+mirror_dummies             as pair_dummies, with the gate on VSS
+mirror_interdigitation     fingers on one drain strip count as one unit, and
+                           units of one device sit side by side no more often
+                           than the ratio of their counts forces
+=========================  ====================================================
+
+On the GDS built from the sizing of commit eabaa4c every rule passes, with
+the two centroids 0 um apart. The planted fault that leaves the pair's ring
+out fails ``pair_ring``, and the one that shorts the drains of MP1 and MP2
+with Metal1 fails LVS, in every signoff run.
 
 Datasheet
 ---------

@@ -140,7 +140,7 @@ every axis, each at all five corners and all three temperatures (330
 comparisons). Six of the points lie between the V_SB lines that are 0.1 V or
 50 mV apart, in weak, moderate and strong inversion and in the linear
 region. The table below gives the largest deviation over all of them, from
-``tclsh tests/run.tcl lut`` at commit 27138e1. Drain currents were read at
+``tclsh tests/run.tcl lut`` at commit d694b0d. Drain currents were read at
 the drain source, and g_m and g_ds were taken from them by differences of
 1 mV. Each bound is held by a test just inside it and one just past it.
 

@@ -321,7 +321,7 @@ check datasheet_worst_tie {
 }
 
 check datasheet_statistics {
-    lassign [elver::datasheet::statistics {1 2 3 4}] mean sigma
+    lassign [elver::sheet::statistics {1 2 3 4}] mean sigma
     expect_near $mean 2.5
     expect_near $sigma [expr {sqrt(5 / 3.0)}]
 }

@@ -596,22 +596,6 @@ proc elver::datasheet::read_samples {folder bench figure corner count} {
     return $samples
 }
 
-# Return the mean and the sample standard deviation
-#
-# Signoff divides by n - 1, and only that reproduces its 3-sigma figures.
-proc elver::datasheet::statistics {samples} {
-    set count [llength $samples]
-    if {$count < 2} {
-        error "statistics need two samples at least, not $count"
-    }
-    set mean [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
-    set squares 0.0
-    foreach sample $samples {
-        set squares [expr {$squares + ($sample - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
-}
-
 # Read the commit of the tree that holds a folder
 proc elver::datasheet::commit {folder} {
     if {[catch {exec git -C $folder rev-parse --short HEAD 2>@1} output]
@@ -791,7 +775,7 @@ proc elver::datasheet::Inputs {folder doc images commit} {
         elver::cli::usage_error "$configPath: figure of $spread_row must be BENCH.NAME"
     }
     set samples [read_samples $folder $bench $figure $corner $count]
-    lassign [statistics $samples] mean sigma
+    lassign [elver::sheet::statistics $samples] mean sigma
     set marks [list mean $mean]
     if {[dict exists $limits max]} {
         lappend marks "mean + 3 sigma" [expr {$mean + 3 * $sigma}]

@@ -1527,7 +1527,9 @@ proc elver::sheet::result_values {parameter result runs} {
     return $values
 }
 
-# Mean and sample standard deviation
+# Return the mean and the sample standard deviation
+#
+# Signoff divides by n - 1, and only that reproduces its 3-sigma figures.
 proc elver::sheet::statistics {samples} {
     set count [llength $samples]
     if {$count < 2} {

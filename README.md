@@ -46,6 +46,7 @@ Every ngspice run has its own folder, `build/runs/pPID/NAME`, PID being the proc
 | `make stage` | builds the tables of both devices at 0.45 um if they are missing, writes the default stage design point to `build/receiver/stage.tcl` and runs its width sweep (`-check`) |
 | `make comp` | builds the `sg13_hv_pmos` table at 2 um if it is missing, sizes the comparator at `-hyst 30m` into `build/comp/sizing.tcl` (the signed-off point) and at `-hyst 20m` into `build/comp/hyst_20m/`, each with its trip and turn-off checks (`-check`) |
 | `make sizing` | rewrites the committed sizing, schematic and symbol at the signed-off point (`-trip 25m -hyst 30m`), after a change of `comp`; the comparator faults run it on their copies |
+| `make check-layout` | runs `scripts/check_layout.py` on the built GDS with `$PYTHON_EXE` (KLayout's Python): closed tap rings on VRECT and VSS around the pair and the mirror, equal fingers, the pair's centroids within 0.01 um, a dummy at each row end and the mirror's interdigitation, one line a rule |
 | `make views` | copies the rebuilt schematic, symbol and LEF over the committed ones, after a change of sizing or layout |
 | `make test` | `tclsh tests/run.tcl` |
 | `make cace` | installs CACE 2.13.0 from PyPI into `build/cace-venv` |
@@ -86,4 +87,4 @@ The last line of the run is the verdict. Only `SIGNOFF PASS` means the block is 
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages that are missing, creates the xschem folder in `HOME` (which may be empty), and runs `make deps`, `make netlist`, `make layout`, `make stage`, `make comp`, `make cace`, `make test` and `elver-size sheet comp -runner plain`. CACE runs the whole datasheet in 883 s on two cores (`taskset -c 0,1 make sheet` on 2026-12-21, at commit e69d2e1 with the sheet command added), which with signoff would leave too little of the hour, so CI runs CACE on one parameter in the test that compares it with the plain runner. It then runs `signoff run signoff/diode_comparator.toml` whole, prints `signoff/pending` and the wall time of each step, and fails when any step or signoff exits non-zero.
+`.ci/run` installs the Debian packages that are missing, creates the xschem folder in `HOME` (which may be empty), and runs `make deps`, `make netlist`, `make layout`, `make check-layout`, `make stage`, `make comp`, `make cace`, `make test` and `elver-size sheet comp -runner plain`. CACE runs the whole datasheet in 883 s on two cores (`taskset -c 0,1 make sheet` on 2026-12-21, at commit e69d2e1 with the sheet command added), which with signoff would leave too little of the hour, so CI runs CACE on one parameter in the test that compares it with the plain runner. It then runs `signoff run signoff/diode_comparator.toml` whole, prints `signoff/pending` and the wall time of each step, and fails when any step or signoff exits non-zero.
