@@ -18,12 +18,19 @@ set names [list {*}{
 # Copy the fixture run into a case folder with a document and old pictures
 #
 # Git keeps no modification time, so the report's is set to the real run's.
+# The samples' run logs are written from the fixture's table of their
+# figures, with signoff's figure lines.
 proc setup {name} {
     global fixture cases work runTime
     set folder [file join $work $name]
     file delete -force $folder
     file mkdir $folder
-    file copy $fixture [file join $folder run]
+    file mkdir [file join $folder run spec]
+    file copy [file join $fixture report.json] [file join $folder run report.json]
+    foreach file {table.md values.csv} {
+        file copy [file join $fixture spec $file] [file join $folder run spec $file]
+    }
+    write_sample_logs [file join $fixture ss_cold_samples.csv] [file join $folder run spec trip]
     file mtime [file join $folder run report.json] $runTime
     file copy [file join $cases doc.rst] [file join $folder doc.rst]
     file mkdir [file join $folder images]
@@ -33,6 +40,24 @@ proc setup {name} {
         close $channel
     }
     return $folder
+}
+
+# Write the run log of each sample from a table of its figures
+proc write_sample_logs {table folder} {
+    set lines [lrange [split [string trim [slurp $table]] \n] 1 end]
+    set names [lrange [split [lindex $lines 0] ,] 1 end]
+    foreach line [lrange $lines 1 end] {
+        set values [lassign [split $line ,] sample]
+        set text "Circuit: * run at ss, 1.8 v, -40 c, res wcs, cap wcs, hbt wcs\n"
+        foreach name $names value $values {
+            append text "$name = $value\n"
+        }
+        append text "Note: Simulation executed from .control section\n"
+        file mkdir [file join $folder ss_cold_sample_$sample]
+        set channel [open [file join $folder ss_cold_sample_$sample run.log] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
 }
 
 # Replace one line of a copied file that matches a glob pattern
