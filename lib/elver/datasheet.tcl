@@ -439,6 +439,18 @@ proc elver::datasheet::decimals {text} {
     return [expr {max(0, [string length $fraction] - [scan $exponent %d])}]
 }
 
+# Return the distance of a value inside the nearer limit, negative outside
+proc elver::datasheet::least_margin {limits value} {
+    set margins {}
+    if {[dict exists $limits min]} {
+        lappend margins [expr {double($value) - [dict get $limits min]}]
+    }
+    if {[dict exists $limits max]} {
+        lappend margins [expr {[dict get $limits max] - double($value)}]
+    }
+    return [tcl::mathfunc::min {*}$margins]
+}
+
 # Return the margin of a worst value to its limits, positive when met
 #
 # The margin is printed to the decimal places of the worst value and the
@@ -449,16 +461,12 @@ proc elver::datasheet::margin {limits worst} {
         return ""
     }
     set places [decimals $worst]
-    set margins {}
-    if {[dict exists $limits min]} {
-        lappend margins [expr {double($worst) - [dict get $limits min]}]
-        set places [expr {max($places, [decimals [dict get $limits min]])}]
+    foreach key {min max} {
+        if {[dict exists $limits $key]} {
+            set places [expr {max($places, [decimals [dict get $limits $key]])}]
+        }
     }
-    if {[dict exists $limits max]} {
-        lappend margins [expr {[dict get $limits max] - double($worst)}]
-        set places [expr {max($places, [decimals [dict get $limits max]])}]
-    }
-    set text [format %.*f [expr {min($places, 12)}] [tcl::mathfunc::min {*}$margins]]
+    set text [format %.*f [expr {min($places, 12)}] [least_margin $limits $worst]]
     if {[regexp {^-0\.?0*$} $text]} {
         set text [string range $text 1 end]
     }
@@ -551,14 +559,7 @@ proc elver::datasheet::worst_corner {values row limits corners path} {
             elver::cli::usage_error "$path line [dict get $value line]: $row is at '$corner', which is no corner of the configuration"
         }
         set number [dict get $value value]
-        set margins {}
-        if {[dict exists $limits min]} {
-            lappend margins [expr {$number - [dict get $limits min]}]
-        }
-        if {[dict exists $limits max]} {
-            lappend margins [expr {[dict get $limits max] - $number}]
-        }
-        set least [tcl::mathfunc::min {*}$margins]
+        set least [least_margin $limits $number]
         if {$best eq "" || $least < $best} {
             set best $least
             set result [dict create corner $corner value $number]

@@ -291,21 +291,13 @@ proc elver::sheet::write {folder config} {
     set written {}
     foreach {name text} $files {
         set path [file join $folder $name]
-        if {[file isfile $path] && [Slurp $path] eq $text} {
+        if {[file isfile $path] && [elver::datasheet::read_text $path] eq $text} {
             continue
         }
         elver::cli::write_file $path $text
         lappend written $path
     }
     return $written
-}
-
-proc elver::sheet::Slurp {path} {
-    set channel [open $path r]
-    fconfigure $channel -translation lf -encoding utf-8
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Relative path from the datasheet's folder to the repository root
@@ -416,7 +408,7 @@ proc elver::sheet::Pins {path} {
         elver::cli::usage_error "symbol $path not found"
     }
     set pins [dict create]
-    foreach line [split [Slurp $path] \n] {
+    foreach line [split [elver::datasheet::read_text $path] \n] {
         if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) dir=(\S+)\}} $line -> x1 y1 x2 y2 name direction]} {
             dict set pins $name [list [format %g [expr {($x1 + $x2) / 2}]] [format %g [expr {($y1 + $y2) / 2}]] $direction]
         }
@@ -613,7 +605,7 @@ proc elver::sheet::DeckLines {path {chain {}}} {
     if {$path in $chain} {
         elver::cli::usage_error "$path includes itself"
     }
-    set lines [split [string trimright [Slurp $path] \n] \n]
+    set lines [split [string trimright [elver::datasheet::read_text $path] \n] \n]
     if {[string tolower [string trim [lindex $lines end]]] eq ".end"} {
         set lines [lrange $lines 0 end-1]
     }
@@ -644,7 +636,7 @@ proc elver::sheet::yaml {path} {
     set open [list {}]
     set number 0
     set tail [file tail $path]
-    foreach line [split [Slurp $path] \n] {
+    foreach line [split [elver::datasheet::read_text $path] \n] {
         incr number
         if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} {
             continue
@@ -790,7 +782,7 @@ proc elver::sheet::read_sheet {path} {
     if {![file isfile $library]} {
         elver::cli::usage_error "corner library $library not found"
     }
-    set sections [regexp -all -inline -line {^\.lib (\S+)$} [Slurp $library]]
+    set sections [regexp -all -inline -line {^\.lib (\S+)$} [elver::datasheet::read_text $library]]
     set sections [lmap {line section} $sections {set section}]
     set conditions {corner models seed}
     Keys $sheet default_conditions $conditions $conditions
@@ -1108,7 +1100,7 @@ proc elver::sheet::netlist_template {sheet template} {
     if {![file isfile $symbol]} {
         elver::cli::usage_error "symbol $symbol not found"
     }
-    elver::cli::write_file [file join $folder [file tail $symbol]] [string map {type=subcircuit type=primitive} [Slurp $symbol]]
+    elver::cli::write_file [file join $folder [file tail $symbol]] [string map {type=subcircuit type=primitive} [elver::datasheet::read_text $symbol]]
 
     if {[auto_execok xschem] eq ""} {
         elver::ngspice::run_error "xschem is not on PATH"
@@ -1136,7 +1128,7 @@ proc elver::sheet::netlist_template {sheet template} {
     if {![file isfile $path]} {
         elver::ngspice::run_error "xschem wrote no netlist of $template (run $folder)"
     }
-    set text [Slurp $path]
+    set text [elver::datasheet::read_text $path]
     if {[regexp -line {^(.*IS MISSING.*)$} $text -> line]} {
         elver::ngspice::run_error "xschem left out a symbol of $template: '[string trim $line]' (run $folder)"
     }
@@ -1289,7 +1281,7 @@ proc elver::sheet::read_data {path variables where} {
     foreach variable $variables {
         dict set values $variable {}
     }
-    foreach line [split [Slurp $path] \n] {
+    foreach line [split [elver::datasheet::read_text $path] \n] {
         set entries [regexp -all -inline {\S+} $line]
         if {[llength $entries] > [llength $variables]} {
             elver::ngspice::run_error "$where: [file tail $path] has more columns than [join $variables {, }] (run $folder)"
@@ -1401,7 +1393,7 @@ proc elver::sheet::cace_verdicts {path log} {
         elver::ngspice::run_error "cace wrote no summary $path (log $log)"
     }
     set verdicts [dict create]
-    foreach line [split [Slurp $path] \n] {
+    foreach line [split [elver::datasheet::read_text $path] \n] {
         set cells [lmap cell [split $line |] {string trim $cell " \t\u200b"}]
         if {[llength $cells] < 12 || [lindex $cells 1] in {Parameter {}} || [string match :-* [lindex $cells 1]]} {
             continue
@@ -1438,7 +1430,7 @@ proc elver::sheet::cace_conditions {path} {
         elver::ngspice::run_error "cace wrote no $path"
     }
     set conditions [dict create]
-    foreach line [split [Slurp $path] \n] {
+    foreach line [split [elver::datasheet::read_text $path] \n] {
         if {[regexp {^([A-Za-z0-9_]+): '?([^']*)'?$} $line -> key value]} {
             dict set conditions $key $value
         }
