@@ -161,6 +161,20 @@ foreach {name values limits expected} {
     }
 }
 
+# Judge a value just inside and just past each limit
+foreach {name value limits met} {
+    max_inside  39.999 {maximum {value 40 fail 1}} 1
+    max_past    40.001 {maximum {value 40 fail 1}} 0
+    min_inside  10.001 {minimum {value 10 fail 1}} 1
+    min_past    9.999  {minimum {value 10 fail 1}} 0
+    both_low    9.999  {minimum {value 10 fail 1} maximum {value 50 fail 1}} 0
+    both_high   50.001 {minimum {value 10 fail 1} maximum {value 50 fail 1}} 0
+} {
+    check sheet_margin_$name {
+        expect_equal [expr {[elver::sheet::margin $value $limits] >= 0}] $met
+    }
+}
+
 check sheet_statistics {
     lassign [elver::sheet::statistics {1 2 3 4 5}] mean sigma
     expect_near $mean 3
