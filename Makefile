@@ -29,7 +29,7 @@ MACHINE_TOOLS = ngspice xschem magic netgen klayout signoff
 .PHONY: all deps netlist schematic layout check-layout stage comp sizing views test signoff clean cace sheet
 
 all: deps
-	$(MAKE) netlist layout stage comp
+	$(MAKE) netlist layout check-layout stage comp cace
 
 deps:
 	@packages=()

@@ -61,7 +61,7 @@ PMOS has no fringe term and scales exactly, and g_ds scales exactly for both.
 Axis     Full grid                                          Coarse grid
 =======  ================================================  ===================
 V_GS     0 to 1.8 V in 10 mV steps                          50 mV steps
-V_DS     0 to 40 mV in 10 mV steps, then 50 mV to 1.8 V     0, 50 mV, then
+V_DS     0 to 0.15 V in 10 mV steps, then 0.2 to 1.8 V     0, 50 mV, then
          in 50 mV steps                                     0.3 V steps
 V_SB     −0.3 to −0.15 V in 50 mV steps, −0.1 to 0.1 V      nine values from
          in 10 mV steps, 0.2 to 0.6 V in 0.1 V steps        −0.3 to 0.6 V
@@ -114,7 +114,7 @@ Command                               Returns
 
 Values are interpolated linearly in V_GS, V_DS and V_SB. Drain current,
 g_m and g_ds are interpolated in the log of their magnitude along V_GS and
-V_SB, and the junction currents along V_DS and V_SB as well, because they
+V_SB, and g_ds and the junction currents along V_DS as well, because they
 change by decades there. Between two V_SB lines, the columns of the points
 section (I_D, g_m, g_ds and C_gg) are blended at the same V_GS − V_th, not at
 the same V_GS: V_th is blended linearly between the lines, and each line is
@@ -135,12 +135,15 @@ Accuracy
 ~~~~~~~~
 
 ``tests/test_lut.tcl`` compares full tables of both devices with direct
-ngspice operating points at eleven points that lie between grid lines on
-every axis, each at all five corners and all three temperatures (330
+ngspice operating points at sixteen points that lie between grid lines on
+every axis, each at all five corners and all three temperatures (480
 comparisons). Six of the points lie between the V_SB lines that are 0.1 V or
 50 mV apart, in weak, moderate and strong inversion and in the linear
-region. The table below gives the largest deviation over all of them, from
-``tclsh tests/run.tcl lut`` at commit d694b0d. Drain currents were read at
+region. Four lie between the V_DS lines at 50 and 100 mV within about 0.1 V
+of V_th, at V_SB from 0.3 to 0.46 V, and one at V_DS = 0.174 V, between
+the 0.15 and 0.2 V lines. The table below gives the largest deviation over
+all of them, from ``tclsh tests/run.tcl lut`` on the working tree of the
+commit that added those five points. Drain currents were read at
 the drain source, and g_m and g_ds were taken from them by differences of
 1 mV. Each bound is held by a test just inside it and one just past it.
 
@@ -150,11 +153,11 @@ Figure           Where the largest deviation lies           Largest      Bound
 I_D              PMOS, ss, −40 °C, V_SB = 0.153 V, weak     +0.84%       2%
 V_GS for I_D     NMOS, ff, 85 °C, V_SB = 0.25 V, strong     +0.67 mV     1 mV
 g_m              PMOS, ss, −40 °C, V_SB = 0.153 V, weak     +0.81%       2%
-g_ds             PMOS, sf, 85 °C, V_SB = −21.5 mV           +3.1%        5%
-C_gg             NMOS, ff, 85 °C, V_SB = 0.153 V            +0.09%       2%
+g_ds             PMOS, sf, 27 °C, V_DS = 0.174 V            +4.6%        5%
+C_gg             NMOS, ff, 85 °C, V_DS = 0.174 V            +0.19%       2%
 V_th             PMOS, fs, 85 °C, V_SB = 0.154 V            −0.21 mV     1 mV
 I_JS, I_JD       PMOS, tt, −40 °C, V_SB = 0.153 V (I_JS)    +4.7%        5%
-g_m/I_D          PMOS, ss, −40 °C, V_SB = 0.25 V            −0.13%       3%
+g_m/I_D          NMOS, ff, 85 °C, V_DS = 0.174 V            −0.27%       3%
 Q_G              0.9 and 1.8 V, tt at 27 °C                 −0.89%       2%
 ===============  =========================================  ===========  ======
 
@@ -165,6 +168,16 @@ g_m up to 4.3% and g_ds up to 3.9% low, at −40 °C, V_SB = −0.254 V and at
 0.154 V. Blending at the same V_GS − V_th brought those within 1.2%, but the
 source junction current at V_SB = −0.254 V still read up to 7.3% high at
 27 and 85 °C. The lines at −0.25 and −0.15 V mend it.
+
+The V_DS lines were 50 mV apart above 50 mV until the four points near V_th
+were added. There the current still bends along V_DS, because the factor
+1 − exp(−V_DS/U_T) is far from saturated at 50 mV, and the same run on
+that grid read I_D up to 4.2% low, g_m up to 4.6% low, V_GS up to 4.2 mV
+high and g_ds up to 57% high, at every corner and temperature (hv PMOS,
+ff, 85 °C for I_D). MP1 works there while GATE is asserted. The lines at
+10 mV steps up to 0.15 V mend I_D, g_m and V_GS. g_ds then still read
+10.5% high between the 0.15 and 0.2 V lines, which blending g_ds in the log
+of its magnitude along V_DS mends.
 
 Q_G is compared with the integral of the gate current of a 1 us
 ramp (drain, source and bulk grounded), which gives Q_G/V at 1.8 V of 1.99 fF/um for the hv NMOS and
@@ -183,26 +196,29 @@ of about 1.4.
 Time and size
 ~~~~~~~~~~~~~
 
-A full table of one device at one length holds 3.3 million points (181 by
-41 by 30 by three temperatures by five corners) and is 246,551,026 bytes
-(235.1 MiB). The times below are whole-process wall times of
-``bin/elver-size lut -dev DEVICE -l 0.45u`` with ``taskset -c 0,1`` on two
+A full table of one device at one length holds 4.0 million points (181 by
+49 by 30 by three temperatures by five corners) and is 294,251,099 bytes
+(280.6 MiB), against 246,551,026 bytes with the 41 V_DS lines of commit
+9202d54. The times below are whole-process wall times of
+``bin/elver-size lut -dev DEVICE -l 0.45u`` with ``taskset -c 6,7`` on two
 cores of the 8-core machine of the project, the median of three runs on
-2026-12-21. The runs before the two V_SB lines were added (commit eabaa4c)
-and after them (commit 27138e1) were interleaved, while other work ran on
-the other six cores.
+2026-12-21. The runs of commit 9202d54 and of the working tree with the new
+V_DS lines were interleaved, while a review's ngspice runs shared the
+machine. On these two cores both took nearly twice as long as an earlier
+measurement on cores 0 and 1 (40.9 s for sg13_hv_nmos at commit eabaa4c),
+so the ratio is the figure to compare.
 
-================  ==============  ==============
-Device            28 V_SB lines   30 V_SB lines
-================  ==============  ==============
-sg13_hv_nmos      40.9 s          44.1 s
-sg13_hv_pmos      40.6 s          43.8 s
-================  ==============  ==============
+================  ==============  ==============  =========
+Device            41 V_DS lines   49 V_DS lines   Ratio
+================  ==============  ==============  =========
+sg13_hv_nmos      80.5 s          92.0 s          1.14
+sg13_hv_pmos      78.4 s          93.5 s          1.19
+================  ==============  ==============  =========
 
-ngspice takes about 11 to 15 s for each corner, and five corner runs on two
-cores take three rounds. The aim of 30 s on two cores is not met, and the
-``signoff/pending`` row ``elver:lut:time`` holds it open. Runs of the same
-deck varied by up to 30% on this machine.
+ngspice takes most of the time, about 11 to 15 s for each corner on an idle
+core, and five corner runs on two cores take three rounds. The aim of 30 s
+on two cores is not met, and the ``signoff/pending`` row ``elver:lut:time``
+holds it open. Runs of the same deck varied by up to 30% on this machine.
 
 File format
 ~~~~~~~~~~~

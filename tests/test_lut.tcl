@@ -35,8 +35,8 @@ check lut_grid_full {
     set vds [dict get $axes vds]
     set vsb [dict get $axes vsb]
     expect {[llength $vgs] == 181 && [lindex $vgs 0] == 0 && [lindex $vgs end] == 1.8}
-    expect_equal [lrange $vds 0 6] {0 0.01 0.02 0.03 0.04 0.05 0.1}
-    expect {[llength $vds] == 41 && [lindex $vds end] == 1.8}
+    expect_equal [lrange $vds 14 17] {0.14 0.15 0.2 0.25}
+    expect {[llength $vds] == 49 && [lindex $vds 5] == 0.05 && [lindex $vds end] == 1.8}
     expect_equal [lrange $vsb 0 5] {-0.3 -0.25 -0.2 -0.15 -0.1 -0.09}
     expect_equal [lrange $vsb end-6 end] {0.09 0.1 0.2 0.3 0.4 0.5 0.6}
     expect {[llength $vsb] == 30}
@@ -454,7 +454,9 @@ check lut_interrupted {
 # neighbours. Six points lie between the coarse V_SB lines of the full grid
 # (0.1 V apart above 0.1 V and below -0.1 V), in weak, moderate and strong
 # inversion and in the linear region, where the table once read I_D and g_m
-# of the hv PMOS up to 4% low.
+# of the hv PMOS up to 4% low. Four points lie between the V_DS lines at
+# 0.05 and 0.1 V within about 0.1 V of V_th, where the current still
+# bends along V_DS.
 set points {
     weak      {vgs 0.3537 vds 1.234  vsb 0.0437}
     forward   {vgs 0.655  vds 0.925  vsb -0.025}
@@ -467,6 +469,11 @@ set points {
     weak_neg  {vgs 0.5237 vds 0.6125 vsb -0.2537}
     mod_neg   {vgs 0.8237 vds 1.5125 vsb -0.1437}
     linear    {vgs 1.0137 vds 0.0437 vsb 0.2637}
+    lin_th    {vgs 0.7037 vds 0.0737 vsb 0.3}
+    lin_th2   {vgs 0.7613 vds 0.0613 vsb 0.3437}
+    lin_th3   {vgs 0.6537 vds 0.0863 vsb 0.3263}
+    lin_th4   {vgs 0.8237 vds 0.0837 vsb 0.4563}
+    lin_th5   {vgs 0.7137 vds 0.1737 vsb 0.3263}
 }
 set fine [file join $scratch fine]
 

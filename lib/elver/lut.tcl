@@ -31,7 +31,7 @@ namespace eval elver::lut {
     # Columns interpolated in log of their magnitude along each axis
     variable geometric {
         vgs {id gm gds}
-        vds {ijs ijd}
+        vds {gds ijs ijd}
         vsb {id gm gds ijs ijd}
     }
 
@@ -62,13 +62,15 @@ proc elver::lut::Expand {start stop step} {
 # unevenly. The first V_DS value must be 0, where the gate charge is taken.
 # Below V_SB = -0.1 V the full grid steps by 50 mV: at steps of 0.1 V the
 # forward-biased source junction current of the hv PMOS read up to 7.3%
-# high between the lines.
+# high between the lines. V_DS steps by 10 mV up to 0.15 V because near V_th
+# the current still bends there, and 50 mV steps read I_D and g_m up to 4.6%
+# low between 0.05 and 0.1 V.
 proc elver::lut::grid {name} {
     switch -- $name {
         full {
             return [dict create \
                 vgs {0 1.8 0.01} \
-                vds {{0 0.04 0.01} {0.05 1.8 0.05}} \
+                vds {{0 0.15 0.01} {0.2 1.8 0.05}} \
                 vsb [concat {-0.3 -0.25 -0.2 -0.15} [Expand -0.1 0.1 0.01] [Expand 0.2 0.6 0.1]]]
         }
         coarse {

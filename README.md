@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` first runs `make deps`, which installs the Debian packages that are missing (tcl, tcllib, rsync, patch, gnuplot-nox, and python3 with its venv module) with `apt-get` and stops with one line for each EDA tool that is not on PATH. Those tools are never installed from apt, because `signoff` runs the builds on PATH. `make` then writes the block netlist and the layout. `make test` runs the project's tests and ends with the line `N passed, N failed`.
+`make` first runs `make deps`, which installs the Debian packages that are missing (tcl, tcllib, rsync, patch, gnuplot-nox, and python3 with its venv module) with `apt-get` and stops with one line for each EDA tool that is not on PATH. Those tools are never installed from apt, because `signoff` runs the builds on PATH. `make` then writes the block netlist and the layout, checks the layout's pair and mirror, builds the device tables, sizes the power stage and the comparator, and installs CACE 2.13.0 from PyPI into `build/cace-venv`, which the datasheet test compares with the plain runner. `make test` runs the project's tests and ends with the line `N passed, N failed`.
 
 ## Commands
 
@@ -38,7 +38,7 @@ Every ngspice run has its own folder, `build/runs/pPID/NAME`, PID being the proc
 
 | Target | What it does |
 |---|---|
-| `make` | `make deps`, then `make netlist`, `make layout`, `make stage` and `make comp` |
+| `make` | `make deps`, then `make netlist`, `make layout`, `make check-layout`, `make stage`, `make comp` and `make cace` |
 | `make deps` | installs missing Debian packages and checks the EDA tools and the kit |
 | `make netlist` | rebuilds the schematic and symbol from the sizing in `build/xschem/` and netlists them with xschem into `build/netlist/diode_comparator.spice`, and writes the receiver switches of `designs/receiver/stage.tcl` as SPICE parameters into `build/netlist/stage.spice` for the testbenches |
 | `make schematic` | writes the committed xschem schematic and symbol from the committed sizing, as `comp` does |
@@ -87,4 +87,4 @@ The last line of the run is the verdict. Only `SIGNOFF PASS` means the block is 
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages that are missing, creates the xschem folder in `HOME` (which may be empty), and runs `make deps`, `make netlist`, `make layout`, `make check-layout`, `make stage`, `make comp`, `make cace`, `make test` and `elver-size sheet comp -runner plain`. CACE runs the whole datasheet in 883 s on two cores (`taskset -c 0,1 make sheet` on 2026-12-21, at commit e69d2e1 with the sheet command added), which with signoff would leave too little of the hour, so CI runs CACE on one parameter in the test that compares it with the plain runner. It then runs `signoff run signoff/diode_comparator.toml` whole, prints `signoff/pending` and the wall time of each step, and fails when any step or signoff exits non-zero.
+`.ci/run` installs the Debian packages that are missing, creates the xschem folder in `HOME` (which may be empty), and runs the two commands of "Setting up", `make` and `make test`, and then `elver-size sheet comp -runner plain`. CACE runs the whole datasheet in 883 s on two cores (`taskset -c 0,1 make sheet` on 2026-12-21, at commit e69d2e1 with the sheet command added), which with signoff would leave too little of the hour, so CI runs CACE on one parameter in the test that compares it with the plain runner. It then runs `signoff run signoff/diode_comparator.toml` whole, prints `signoff/pending` and the wall time of each step, and fails when any step or signoff exits non-zero.
