@@ -602,3 +602,164 @@ Cases from a second review of the plan
        power of the source that feeds the NMOS gate inverters.
      - Not built yet. The threshold testbench stands in
        ``signoff/pending``.
+
+Review of revision B
+--------------------
+
+The plan of revision B ("Revision B of the core" and "Revision B of the
+driver" in *Diode-switch comparator*) answers DR-16 to DR-19 of *Design
+review of the architecture*. One fresh reviewer got only the specification,
+the project's own rows and the plan with the netlist that it changes. It
+built its own sized deck of the plan (K = 50, MS 15 um wide, I_lim of
+0.35 uA at ss, 85 C, R_CTAT of 45 segments, 1 pF on GATE) and ran DC,
+AC, trip, release, wake and mismatch runs on it at the worst corners, with
+VSW driven by a piecewise-linear source in place of the receiver. It ran no
+layout, no receiver testbench and no sf or fs release or wake runs. The
+plan was then fixed, and prototype B1 was run on the schematic with
+``signoff sim --schematic`` outside CI. Revision B is not built yet, so
+every entry below is checked only by those runs until ``comp``, the
+schematic and the layout carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 14 29 22 22
+
+   * - ID
+     - Kind
+     - Title
+     - Failing case
+     - Fix
+     - Checked by
+   * - DR-16
+     - major
+     - The release charge was set at tt and for the core alone
+     - At the release current g_m1 is about 8 uS at ss, 85 C, so 5 fC on
+       COMP takes about 110 ns on the release testbench before the stage
+       and the driver.
+     - The plan sets Q below about 2.5 fC at ss, 85 C, with 20 ns for the
+       stage and the driver.
+     - Prototype B1: 72.0 ns at ss, 85 C and 55.7 ns at tt on the release
+       testbench. The row delay_off after extraction once built.
+   * - DR-17
+     - major
+     - A clamp near the switching point moves both trips
+     - A clamp 40 mV above the switching point sinks about 0.29 i_P2 there,
+       which lifts the falling trip from -5 to about +5 mV.
+     - Both clamps are tied to MS by density and carry about 6 nA each at
+       V_S, in opposite senses. ``comp -check`` is to compare the trips with
+       and without the clamps, nominal and on mismatch samples.
+     - Prototype B1 with and without MCU and MCL, nominal trip testbench
+       on the schematic: 23.3 and -6.3 mV against 23.4 and -6.7 mV at tt,
+       23.3 and -6.8 mV against 23.7 and -7.7 mV at ss, 85 C, so the clamps
+       move the trips by 0.1 to 0.9 mV. Both lie 1.7 mV below the 25.0 and
+       -5.0 mV that ``comp`` predicts for the present block, because MN1
+       now works at D2 (0.17 V) instead of near 0.9 V. The check in
+       ``comp -check`` is not built yet.
+   * - DR-18
+     - major
+     - The release testbench cannot see a clamp overrun by the turn-on jump
+     - At 127 mV and ss, 85 C a limit below about 0.35 uA starts the release
+       from VSW, 0.6 to 0.75 us after the zero crossing.
+     - I_lim near 1.5 times 2 i_HYST, and a new row on both receiver
+       testbenches: GATE rises within 250 ns of the coil current's zero
+       crossing.
+     - Prototype runs of the receiver testbenches released at -0.80 to
+       -0.97 mA at seven corners, about 150 to 185 ns after the zero
+       crossing at 5.3 mA/us. The row is not built yet.
+   * - DR-19
+     - major
+     - The wake row's 60 ns response needs the same small COMP as the release
+     - A 5 mV step gives about 41 nA at ss, 85 C, so Q must stay below
+       about 2.5 fC on both sides of the switching point.
+     - Both clamps hold COMP within a few n U_T of V_S.
+     - The reviewer's deck answered the step in 15 to 17 ns once the bias
+       had settled. The wake row itself fails on the bias (B-5).
+   * - B-1
+     - fault
+     - Two inverters in place of I2 invert GATE
+     - The plan let I2 become two inverters, which gives three inversions
+       from S2 to GATE, so GATE would sit low at rest and while disabled.
+     - S2, I2 and I3 keep two inversions.
+     - Prototype B1 (GATE at VRECT while released and disabled, in the
+       supply and release testbenches).
+   * - B-2
+     - major
+     - K = 50 cannot be built at the stated density of MS
+     - At 1 uA/um MS is 0.25 um wide and MCU 5 nm, below the models' 0.3 um.
+       A buildable MS of 15 um put 24 to 33 fF on COMP and about 4.5 fC of
+       release charge.
+     - K is set by W/L with MS at 2 um x 0.45 um and the clamps at 0.3 um x
+       3 um (K near 44).
+     - AC run of prototype B1 at tt: 4 to 5 fF of devices on COMP.
+   * - B-3
+     - major
+     - COMP runs to VSW at every assertion
+     - With I_lim near 2 i_HYST the upper clamp saturates at the rising trip,
+       and after the collapse COMP returns from 2.3 V at about 0.3 uA. In
+       the reviewer's runs GATE rose 274 to 319 ns after the zero crossing
+       at the hot corners.
+     - I_lim near 1.5 times 2 i_HYST, so COMP stays on the clamp through
+       the hysteresis band and overruns only at the turn-on jump. The
+       reviewer's other fix, MCP referred to VSW so that MPC limits MP1,
+       is kept as a fallback.
+     - Prototype receiver runs (DR-18). The release testbench's trip read
+       +21 mV with the first limit of 0.54 uA and -6.3 mV with B1.
+   * - B-4
+     - major
+     - The release is over 100 ns, and S2 takes most of it
+     - The reviewer's deck read 100 to 165 ns, with about 90 ns in S2's rise
+       at ss, 85 C. The first prototype read 107 ns there, 52 ns of it in
+       S2.
+     - S2 kept under 10 fF with a short MSP and a small I2 of low
+       threshold.
+     - Prototype B1: 72.0 ns at ss, 85 C.
+   * - B-5
+     - major
+     - GATE falls 1 to 3 us after EN for a step to the rising trip - 5 mV
+     - The bias settles about 3 us after EN, and the fast COMP follows it.
+     - The bias revision (precharge of PG, NB, M and G, a start-up that
+       stops sooner).
+     - Open. The wake row stays in ``signoff/pending``.
+   * - B-6
+     - major
+     - The falling trip leaves too little of the 250 ns row
+     - At 0.057 mV/ns, VSW takes 71 to 92 ns after the zero crossing to
+       reach a falling trip of -4 to -5 mV, and 143 to 156 ns at mean -
+       3 sigma.
+     - The plan budgets the row, and ``comp`` holds the falling trip no
+       further below VRECT than the -2 mV aim at mean + 3 sigma needs.
+     - Not built yet.
+   * - B-7
+     - minor
+     - The current table mixed two scalings and understated I_lim
+     - The CTAT branch was scaled by 0.52 and i_P2 by 0.74, and I_lim was
+       taken at tt.
+     - The plan gives B1's measured enabled current at each corner, and
+       ``comp`` is to scale I_0 and i_P2 together and carry I_lim from
+       ss, 85 C.
+     - Prototype B1 supply testbench: 4.45 uA at tt. The first prototype
+       read 5.92 uA at ff, -40 C, before the scaling.
+   * - B-8
+     - minor
+     - MNC is in triode on the lower clamp at ff, 85 C
+     - COMP 5 to 6 n U_T below V_S leaves MNC 20 to 30 mV when V_S is low.
+     - D2 set by ``comp`` against V_S at every corner.
+     - Not built yet. Prototype B1 at tt: COMP 0.295 V on the lower clamp,
+       D2 0.17 V.
+   * - B-9
+     - minor
+     - The clamps' mismatch is only checked at nominal
+     - A minimum MCU has a sigma of V_th near 19 mV, an uncertainty of about
+       e^0.5 in its current at V_S.
+     - Larger clamps (0.9 um2) and the check with and without clamps on
+       mismatch samples.
+     - Prototype sigmas of the falling trip: 3.0 and 3.1 mV with the
+       0.55 um2 clamps, 1.5 and 1.2 mV with 0.9 um2 (ss at 85 and -40 C).
+   * - B-10
+     - minor
+     - VSW steps move G
+     - The step to VRECT + 0.5 V lifts G by 0.31 V through MP1's gate
+       capacitance, and G is 9 mV low for about 150 ns after the collapse.
+     - None in the plan. The present block shares MP1 and G.
+     - The rows gate_falls and gate_falls_127mv, which held at every corner
+       run.

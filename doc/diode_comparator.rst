@@ -105,6 +105,144 @@ nothing holds at that moment, and a 16 um mirror lifted COMP high enough to
 pull GATE low for about 40 ns after EN rose. At 8 um COMP peaks at 0.55 V at
 tt and GATE stays high.
 
+Revision B of the core
+~~~~~~~~~~~~~~~~~~~~~~
+
+The block above is not built this way yet. Revision B keeps the pair, the
+2:1 mirror and the hysteresis current, and changes what hangs on COMP so that
+COMP moves only a few femtocoulombs between its two states.
+
+After extraction COMP carries about 75 fF and swings about 0.9 V between its
+asserted level and the first inverter's threshold, so the release takes
+sqrt(2 Q / (g_m1 s)) with Q near 68 fC. The turn-off row leaves about 20 ns
+for the stage and the driver, so the core must release within 80 ns at ss,
+85 C, where g_m1 is about 8 uS at the release current and the release
+testbench's slope s is 0.1 mV/ns. That sets Q below about 2.5 fC. The wake
+row's 60 ns response to a 5 mV overdrive sets the same charge, because 8 uS
+times 5 mV is 41 nA.
+
+The devices of revision B are listed below with the first cut that was run
+on the schematic outside CI (prototype B1, sized by hand from the tables,
+all other devices as in the block above). ``comp`` is to size each of them
+from the tables before the revision is built.
+
+==========  ========================================  =======================  ======================
+Device      Connection                                Purpose                  Prototype B1
+==========  ========================================  =======================  ======================
+MPC         PMOS cascode, D1 (MP1's drain) to COMP    keeps MP1's drain off    1 um x 0.45 um
+                                                      COMP
+MNC         NMOS cascode, D2 (MN1's drain) to COMP    keeps MN1's drain off    1 um x 0.45 um
+                                                      COMP
+MCP         diode-connected PMOS, sets VCP            D1 near VRECT - 0.3 V    0.5 um x 20 um
+MCN         diode-connected NMOS, sets VCN            D2 near 0.17 V           0.5 um x 20 um
+MCPS, MCNS  their currents, from NB and PG            about 0.08 uA each       1.5 x 16, 0.75 x 8 um
+MS          NMOS, gate on COMP, drain S2              second gain stage        2 um x 0.45 um
+MSP         PMOS on PG into S2                        I_S, about 0.25 uA       0.6 um x 2 um
+MCU         NMOS diode on COMP, in series with MCUL   upper clamp              0.3 um x 3 um
+MCUL        NMOS on NB                                limit I_lim of MCU       4.35 um x 4 um
+MCL         NMOS follower from VRECT into COMP        lower clamp              0.3 um x 3 um
+MR0, MR1    diode-connected replica of MS and MCL     gate level VL of MCL     0.5 um x 0.45 um
+MRS         PMOS on PG into MR1 and MR0               I_R, about 0.06 uA       0.625 um x 8 um
+MN1A        MN1's share 2 (i_P2 - i_HYST)             always on                4.54 um x 8 um, 2 f.
+MN1B        MN1's share 2 i_HYST, through MNS         off while asserted       6.0 um x 8 um, 2 f.
+MNS         NMOS switch on S2, MN1B to D2             hysteresis               0.5 um x 0.45 um
+MDS         PMOS on EN, pulls S2 to VRECT             disabled state           0.5 um x 0.45 um
+==========  ========================================  =======================  ======================
+
+M_HYST, M_H and C_K are removed. C_K was needed only while COMP's 2 V swing
+lifted M through MN1's gate-drain capacitance, and D2 now stays within tens
+of millivolts.
+
+The cascodes leave COMP with their two drains, the gate of MS, the clamps,
+MDC and a short wire. An AC run of prototype B1 at tt, 27 C, outside CI,
+read 4 to 5 fF on COMP at its lower clamp and near V_S, wire not included.
+D1 and D2 are each the source of a cascode, so MP1's and MN1's drain
+capacitances and their coupling to G and M no longer move with COMP. MCN is
+diode connected, so D2 = V_GS(MCN) - V_GS(MNC), and D1 = V_RECT - (V_SG(MCP)
+- V_SG(MPC)). Both are differences of one kind of device at two current
+densities, so they hold across the process corners. In the prototype at
+tt, D1 sat at 1.46 to 1.55 V near the trips (MP1's V_SD above 0.2 V) and D2
+at 0.17 V.
+
+MS switches where its current equals I_S, at V_S = V_GS(MS at I_S). Both
+clamps are NMOS, like MS, and are tied to MS by density. MCU has 1/K of MS's
+W/L, with K near 44, so it sinks (I_S/K) e^((v_COMP - V_S)/(n U_T)). MCL is
+a follower whose gate VL is held by the replica MR0 and MR1 at V_S plus one
+V_GS of MR1, and it sources about I_R/K at V_S. At v_COMP = V_S the two
+clamps carry about 6 nA, one into COMP and one out of it, so they cancel to
+first order. Their mismatch is what moves the trips. The first prototype,
+with K near 10 (MCU and MCL at 0.5 um x 1.1 um), read a falling-trip sigma
+of 3.0 mV at ss, 85 C and 3.1 mV at ss, -40 C. At K near 44 the sigmas fell
+to 1.5 and 1.2 mV (40 seeds each). ``comp -check`` is to run the trip
+testbench with and without the clamps on the schematic, on mismatch samples
+as well as nominal, and hold both trips within 1 mV (DR-17).
+
+MCUL limits the upper clamp, because with VSW at VRECT + 100 mV an unlimited
+clamp keeps MP1 saturated and draws several microamperes (the first clamp
+read 7.92 uA at ff, -40 C). With the limit, COMP runs up to VSW and MP1
+starves at 2 (i_P2 - i_HYST) + I_lim, as the block does now. Right after
+the rising trip MP1's excess is 2 i_HYST, so I_lim is set near 1.5 times
+2 i_HYST at every corner. A smaller limit lets COMP run up to VSW at every
+assertion, and the quasi-static trip testbenches then see two states at one
+VSW (the first prototype's limit of 0.54 uA made the release testbench read
+its trip at +21 mV). COMP still runs up to VSW when VSW jumps about 0.5 V
+above VRECT as M_N opens. After the collapse it returns to the clamp at
+I_lim + 2 (i_P2 - i_HYST) less MP1's current, which DR-18 asks to be at
+least 0.35 uA at ss, 85 C.
+
+The hysteresis is taken at D2 rather than at M. MN1 is split into MN1A,
+which sinks 2 (i_P2 - i_HYST), and MN1B, which sinks 2 i_HYST through the
+switch MNS whose gate is S2. S2 falls within a few nanoseconds of COMP
+crossing V_S, so the falling trip is set before GATE has fallen and well
+before VSW collapses to VRECT + i_L R_P. The hold through the collapse no
+longer rests on a kick of M. The falling trip's spread comes from MN1A
+against MN2, a ratio of one mirror, and from the clamps.
+
+The start-up moves into this revision, because the clamps hold COMP near
+V_S in both states and so add MN1's 2 i_P2 while GATE is high, and I_lim
+while it is low. MSU1 becomes a mirror of PG, and MSU5 precharges SU to
+VRECT while EN is low, so that the start-up acts at enable and then draws
+about 0.04 uA instead of 0.71 uA. The bias revision still has to limit its
+enable charge.
+
+Budgets of the new row and of the enabled current:
+
+* The release in the receiver (DR-18) takes the falling trip at the
+  receiver's slope of about 0.057 mV/ns, 100 to 120 ns for -6 to -7 mV,
+  plus the release delay at that slope, about sqrt(0.1/0.057) times the
+  release testbench's. That leaves about 30 ns of the 250 ns at ss, 85 C for
+  the return of COMP from VSW after the collapse, so the falling trip must
+  not move further below V_RECT than -2 mV at mean + 3 sigma requires.
+* The enabled current is largest at ff, -40 C with VSW at VRECT + 100 mV.
+  Prototype B1, with the present I_0, read 5.92 uA there. ``comp`` scales
+  I_0 and i_P2 down together (R_CTAT longer) until that corner holds
+  ``-iq`` (5 uA), and carries I_lim from its minimum at ss, 85 C.
+
+Prototype B1 and its predecessor on the schematic, outside CI (``signoff
+sim --schematic`` on a hand-written netlist, 40 seeds for the sigmas):
+
+===========  ========  ========  ===========  ===========  =====  ==========  =========
+Corner       iq uA     delay     trip rise    trip fall    sigma  efficiency  release
+                       off ns    mV           mV           fall   261/127 %   mA
+===========  ========  ========  ===========  ===========  =====  ==========  =========
+tt           4.45      55.7      23.3         -6.3         1.14   76.6/59.2   -0.92
+ss, 85 C     3.33      72.0      23.3         -6.8         1.48   74.9/56.3   -0.91
+ss, -40 C    4.80      49.6      19.6         -5.6         1.20   71.2/42.9   -0.80
+ff, -40 C    5.92      40.2      20.6         -5.8         1.21   74.8/53.4   -0.96
+ff, 85 C     4.14      57.6      26.1         -6.2         1.50   75.7/57.8   -0.97
+sf, 85 C     3.70      68.1      24.2         -5.8         (1)    75.2/56.7   -0.92
+fs, -40 C    5.30      44.2      20.2         -5.6         1.43   74.3/51.3   -0.82
+===========  ========  ========  ===========  ===========  =====  ==========  =========
+
+The row at tt, and the trips, delays and sigmas at ss, 85 C and ss, -40 C,
+are of B1 (K near 44). The rest is of the first prototype (K near 10),
+which differs only in MCU and MCL. (1) 3 of 40 seeds found no trip in the trip
+testbench's walk. The receiver figures are at 261 and 127 mV with the 3 us
+EN lead, and the release current is the coil current when GATE rises,
+forward positive. Every run gave one GATE fall a period. The present block
+on its schematic reads 183 ns of turn-off delay at tt and releases near
+-1.4 mA, and after extraction 375 to 565 ns and -3.1 to -3.7 mA.
+
 Kick capacitor
 --------------
 
@@ -254,6 +392,22 @@ swing ("Turn-off delay" and "Wake-up"). A gain stage on a small node, with
 COMP's swing held to some tens of millivolts, is the next change of the core,
 and until it is drawn the row ``elver:driver:secondary_stage`` stays in
 ``signoff/pending``.
+
+Revision B of the driver
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+In revision B, S2 takes N1's place and I1 is removed. S2 has N1's polarity,
+so S2, I2 and I3 keep two inversions from S2 to GATE. MS pulls S2 down
+within a few nanoseconds when COMP rises, but only I_S pulls it up, so the
+release edge of S2 takes about C_S2 V_T2 / I_S, where V_T2 is I2's
+threshold. I2 is therefore small and has a low threshold (a 1 um NMOS and a
+0.5 um PMOS in prototype B1), and MSP is short, so that S2 stays under
+10 fF. With I2 of the block above (0.5 um and 1.785 um) and MSP at 2.5 um x
+8 um, the first prototype read 107 ns at ss, 85 C, 52 ns of it in S2's rise
+from 0.3 to 0.9 V. With the smaller S2 it read 76 ns.
+
+MDC still pulls COMP to ground while EN is low, and MDS pulls S2 to VRECT,
+so that a disabled block holds GATE at VRECT.
 
 Supply current
 --------------

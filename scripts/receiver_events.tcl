@@ -205,7 +205,10 @@ proc receiver_events::periods {times values level from to} {
 # Find the GATE falls and the release of every period of one side
 #
 # Each entry is a dict of start, end, falls and, where GATE rises within the
-# period, release_time and release_ma.
+# period, release_time and release_ma. Where the forward coil current falls
+# through zero within the period, zero_time is its first crossing, and with
+# a release, after_zero_ns is the time from it to GATE rising, negative for a
+# release ahead of it.
 proc receiver_events::side_events {waves window side} {
     variable sides
     lassign [dict get $sides $side] nmos gate sign
@@ -213,6 +216,13 @@ proc receiver_events::side_events {waves window side} {
     set half [dict get $window half]
     set current [dict get $waves i(vcoil)]
     set edges [crossings $times [dict get $waves $gate] $half]
+    set forward [lmap value $current {expr {$sign * $value}}]
+    set zeros {}
+    foreach crossing [crossings $times $forward 0.0] {
+        if {[lindex $crossing 0] eq "fall"} {
+            lappend zeros [lindex $crossing 1]
+        }
+    }
 
     set result {}
     foreach period [periods $times [dict get $waves $nmos] $half [dict get $window from] [dict get $window to]] {
@@ -232,6 +242,17 @@ proc receiver_events::side_events {waves window side} {
         if {[dict exists $entry release_time]} {
             set amperes [value_at $times $current [dict get $entry release_time]]
             dict set entry release_ma [expr {$sign * $amperes * 1e3}]
+        }
+
+        # Time the release from the first zero crossing of the period
+        foreach zero $zeros {
+            if {$zero >= $start && $zero <= $end} {
+                dict set entry zero_time $zero
+                if {[dict exists $entry release_time]} {
+                    dict set entry after_zero_ns [expr {([dict get $entry release_time] - $zero) * 1e9}]
+                }
+                break
+            }
         }
         lappend result $entry
     }
@@ -271,6 +292,29 @@ proc receiver_events::figures {waves window} {
     }
     set releases [lsort -real $releases]
     lappend figures release_ma_min [lindex $releases 0] release_ma_max [lindex $releases end]
+
+    # Take the longest release after a zero crossing
+    #
+    # A period whose current reverses after GATE fell but without a release
+    # has no time, and it must not let a shorter one pass for the longest. A
+    # period without a GATE fall is left to the fall count.
+    set delays {}
+    set unreleased 0
+    foreach entry $events {
+        if {[dict exists $entry after_zero_ns]} {
+            lappend figures release_after_zero_ns [dict get $entry after_zero_ns]
+            lappend delays [dict get $entry after_zero_ns]
+        } elseif {[dict exists $entry zero_time] && [dict get $entry falls] > 0} {
+            incr unreleased
+        }
+    }
+    if {$unreleased} {
+        return [list $figures "GATE never rises in $unreleased of the [llength $events] periods in which the coil current crosses zero"]
+    }
+    if {![llength $delays]} {
+        return [list $figures "the coil current crosses zero in none of the [llength $events] periods, so no release after it"]
+    }
+    lappend figures release_after_zero_ns_max [tcl::mathfunc::max {*}$delays]
     return [list $figures ""]
 }
 

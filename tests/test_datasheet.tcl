@@ -2,6 +2,10 @@
 package require json
 
 set fixture [file join $::root tests fixtures datasheet]
+
+# Read the signoff configuration of the fixture's run, which predates the
+# rows added since
+set elver::datasheet::root $fixture
 set cases [file join $::root tests cases datasheet]
 set work [file join $::root build tests datasheet]
 file delete -force $work

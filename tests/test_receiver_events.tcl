@@ -40,19 +40,36 @@ proc printed {stdout} {
 }
 
 # Expect a clean exit with these counts and release extremes in mA
-proc expect_figures {result falls periods least most} {
+#
+# The times from the zero crossings to GATE rising follow, in ns, and are
+# compared only where they are given.
+proc expect_figures {result falls periods least most {after {}}} {
     lassign $result code stdout stderr
     if {$code != 0} {
         error "exit $code (stderr '$stderr')"
     }
     set pairs [printed $stdout]
+    set count [expr {2 * ([llength $falls] + 4)}]
+    set head [lrange $pairs 0 $count-1]
     set names [concat [lrepeat [llength $falls] gate_falls] gate_falls_max periods release_ma_min release_ma_max]
-    expect_equal [lmap {name value} $pairs {set name}] $names
-    expect_equal [lmap {name value} [lrange $pairs 0 end-8] {set value}] $falls
-    expect_equal [lindex $pairs end-6] [tcl::mathfunc::max {*}$falls]
-    expect_equal [lindex $pairs end-4] $periods
-    expect_near [lindex $pairs end-2] $least 1e-6
-    expect_near [lindex $pairs end] $most 1e-6
+    expect_equal [lmap {name value} $head {set name}] $names
+    expect_equal [lmap {name value} [lrange $head 0 end-8] {set value}] $falls
+    expect_equal [lindex $head end-6] [tcl::mathfunc::max {*}$falls]
+    expect_equal [lindex $head end-4] $periods
+    expect_near [lindex $head end-2] $least 1e-6
+    expect_near [lindex $head end] $most 1e-6
+
+    # Check the release times after the zero crossings
+    set tail [lrange $pairs $count end]
+    set times [lmap {name value} [lrange $tail 0 end-2] {set value}]
+    expect_equal [lmap {name value} $tail {set name}] [concat [lrepeat [llength $times] release_after_zero_ns] release_after_zero_ns_max]
+    expect_near [lindex $tail end] [tcl::mathfunc::max {*}$times] 1e-9
+    if {[llength $after]} {
+        expect_equal [llength $times] [llength $after]
+        foreach found $times wanted $after {
+            expect_near $found $wanted 1e-6
+        }
+    }
 }
 
 # Expect exit 1 with nothing on stdout and the reason as the last stderr line
@@ -158,6 +175,43 @@ check receiver_events_no_fall {
 # 0.8 mA, the largest release.
 check receiver_events_at_half {
     expect_figures [run_events at_half at_half.txt window.txt] {1 1 1 1} 4 -0.2 0.8
+}
+
+# Time the release from the coil current's zero crossing
+#
+# In the stand-ins the forward current falls at 2 mA/us, so a release at r mA
+# lies -r/2 us after the crossing. Side p's periods print ahead of side n's.
+check receiver_events_after_249 {
+    expect_figures [run_events after_249 after_249.txt window.txt] {1 1 1 1} 4 -0.498 0.1 {100 50 249 -50}
+}
+
+check receiver_events_after_251 {
+    expect_figures [run_events after_251 after_251.txt window.txt] {1 1 1 1} 4 -0.502 0.1 {100 50 251 -50}
+}
+
+check receiver_events_after_first {
+    expect_figures [run_events after_first after_first.txt window.txt] {1 1 1 1} 4 -0.502 0.1 {251 50 100 -50}
+}
+
+# Leave out a period whose current never crosses zero
+#
+# The release at 0.5 mA would cross 1.4 us into its slot, after the NMOS
+# switch has closed at 1.3 us. The release at 0.3 mA crosses at 1.3 us
+# exactly, which still counts.
+check receiver_events_after_no_crossing {
+    expect_figures [run_events after_no_crossing single.txt window.txt] {1 1 1 1} 4 -0.2 0.5 {100 -150 -50}
+}
+
+# Stop when the current crosses zero in no period, or in a period without a release
+check receiver_events_after_never {
+    set expected "gate_falls = 1\ngate_falls = 1\ngate_falls = 1\ngate_falls = 1\ngate_falls_max = 1\nperiods = 4\nrelease_ma_min = 0.5\nrelease_ma_max = 0.8\n"
+    expect_refused [run_events after_never after_never.txt window.txt] "*crosses zero in none of the 4 periods*" $expected
+}
+
+check receiver_events_after_unreleased {
+    set result [run_events after_unreleased after_unreleased.txt window.txt]
+    expect_refused $result "GATE never rises in 1 of the 4 periods in which the coil current crosses zero" [lindex $result 1]
+    expect {[string match "*release_after_zero_ns = -150*" [lindex $result 1]]} "stdout: [lindex $result 1]"
 }
 
 # Print the counts and stop when GATE rises in no period

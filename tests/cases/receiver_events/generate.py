@@ -54,6 +54,11 @@ write('at_half.txt', waves([('p', 2, 0.5, [1.8, 1.8, 0.9, 0, 0, 1.2, 1.8]), ('n'
 write('edges.txt', waves([('p', 2, 0.5, GATE, [1.8, 0.9, 0, 0, 0, 0, 1.8]), ('n', 4, 0.3), ('p', 6, -0.2), ('n', 8, 0.1, GATE, [1.8, 0, 0, 0, 0, 0.9, 1.8])]))
 write('no_release.txt', waves([(s, t, r, [1.8, 1.8, 0, 0, 0, 0, 0]) for s, t, r in single]))
 write('no_period.txt', waves([('p', 2, 0.5), ('p', 6, -0.2)]))
+write('after_249.txt', waves([('p', 2, -0.2), ('n', 4, -0.498), ('p', 6, -0.1), ('n', 8, 0.1)]))
+write('after_251.txt', waves([('p', 2, -0.2), ('n', 4, -0.502), ('p', 6, -0.1), ('n', 8, 0.1)]))
+write('after_first.txt', waves([('p', 2, -0.502), ('n', 4, -0.2), ('p', 6, -0.1), ('n', 8, 0.1)]))
+write('after_never.txt', waves([('p', 2, 0.5), ('n', 4, 0.6), ('p', 6, 0.7), ('n', 8, 0.8)]))
+write('after_unreleased.txt', waves([('p', 2, 0.5), ('n', 4, 0.3), ('p', 6, -0.2, [1.8, 1.8, 0, 0, 0, 0, 0]), ('n', 8, 0.1)]))
 write('extra_column.txt', [dict(r, **{'v(vrect)': 1.8}) for r in waves(single)],
       ['v(vrect)', 'i(vcoil)', 'v(gnn)', 'time', 'v(gaten)', 'v(gnp)', 'v(gatep)'])
 write('no_column.txt', waves(single), NAMES[:-1])
