@@ -616,9 +616,11 @@ AC, trip, release, wake and mismatch runs on it at the worst corners, with
 VSW driven by a piecewise-linear source in place of the receiver. It ran no
 layout, no receiver testbench and no sf or fs release or wake runs. The
 plan was then fixed, and prototype B1 was run on the schematic with
-``signoff sim --schematic`` outside CI. Revision B is not built yet, so
-every entry below is checked only by those runs until ``comp``, the
-schematic and the layout carry it.
+``signoff sim --schematic`` outside CI. Revision B has since been built
+through ``comp``, the schematic, the layout and a signoff run on a working
+tree outside CI, and it is not committed (*Diode-switch comparator*,
+"Revision B as built"). Every entry below is therefore checked only by
+runs outside CI. B-11 to B-14 were found while revision B was built.
 
 .. list-table::
    :header-rows: 1
@@ -763,3 +765,58 @@ schematic and the layout carry it.
      - None in the plan. The present block shares MP1 and G.
      - The rows gate_falls and gate_falls_127mv, which held at every corner
        run.
+   * - B-11
+     - major
+     - The release testbench starts its ramp before COMP settles
+     - After VSW comes down from +80 mV, COMP of revision B creeps up to its
+       clamped level with a time constant of about 0.6 us. After the 400 ns
+       hold the ramp started with COMP 45 mV low, and the extracted block at
+       ss, -40 C read a turn-off delay of 3.6 ns against 40 ns with COMP
+       settled.
+     - The release testbench holds VSW 10 mV above the falling trip for
+       5 us before the ramp.
+     - Release testbench runs outside CI: 3.6 against 40.1 ns at ss, -40 C
+       after extraction, and 45.3 against 79.4 ns at tt on the schematic
+       with the layout's wiring on COMP and S2. Not committed.
+   * - B-12
+     - major
+     - A flip of the core leaves Newton with a singular matrix
+     - At tt on the schematic of revision B the trip testbench's 4 mV walk
+       aborted at the rising trip with the CTAT reference's pnp singular,
+       and so did the delay testbench's operating point at the four cold
+       corners after extraction, with the reference at zero current.
+     - Tie every node to ground through 1 Tohm in the trip, release and
+       delay testbenches (1.8 pA a node at 1.8 V), and through 1e17 ohm in
+       the supply testbench, whose disabled operating point converged only
+       through the transient fallback and read up to 10 uA of charging
+       current.
+     - Runs outside CI: the trip at tt read 22.4 and -7.4 mV with the ties,
+       the delay testbench 8.9 to 11.7 ns at every corner, the disabled
+       current at most 0.14 nA. Not committed. The ties slow the trip
+       testbench on revision A from 1274 to 5995 Newton iterations at tt.
+   * - B-13
+     - major
+     - The CTAT reference of revision B has other DC solutions, and its
+       start-up cannot leave them while EN is high
+     - A plain DC sweep that started from its own operating point at +80 mV
+       held the reference at X = 0.07 V at ff, 85 C (mismatch seed 1) and
+       0.2 V at tt (seed 3), against 0.6 and 0.7 V biased. At ss, -40 C
+       (seed 1) the trip testbench's walk started on a second biased
+       solution with X 6 mV low and read the rising trip 0.1 mV early. MSU1
+       mirrors PG, so SU floats once the reference is off, and MSU3 cannot
+       pull PG down again until EN rises.
+     - The bias revision gives SU a pull-up that holds while the reference
+       is off, so that the zero-current state is no DC solution.
+     - Open. Runs of the schematic outside CI.
+   * - B-14
+     - major
+     - The asserted state turns unstable before the DC walk flips
+     - At ff, 85 C (mismatch seed 1) the DC walk of revision B holds GATE
+       asserted down to -9.5 mV, but transient runs started from its points
+       at -8.9 mV and below rang at about 10 MHz and released within 0.25 us,
+       and a 0.0001 mV/ns ramp released at -8.94 mV. At tt a 300 us ramp
+       released 0.67 mV above the DC trip. The DC falling trip is therefore
+       about 0.7 mV more negative than the release.
+     - None yet. The trip testbench should hold the last asserted point of
+       its walk in a short transient and walk on only while it holds.
+     - Open. Runs of the schematic outside CI.

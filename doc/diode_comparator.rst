@@ -243,6 +243,190 @@ forward positive. Every run gave one GATE fall a period. The present block
 on its schematic reads 183 ns of turn-off delay at tt and releases near
 -1.4 mA, and after extraction 375 to 565 ns and -3.1 to -3.7 mA.
 
+Revision B as built
+~~~~~~~~~~~~~~~~~~~
+
+Revision B was then built through ``comp``, the schematic, the Magic layout
+and a whole signoff run, on a working tree outside CI. It is not committed,
+because its runs cost too much for CI (see below). ``comp`` sized it with
+I_S = 0.6 I_0, MS at 2.5 um x 0.45 um, K = 75 (clamps of 0.3 um x 4.05 um)
+and ``-iq 5.2u``, and the layout holds S2 and COMP on tracks with a guard
+track on each side. Its figures after extraction, with the present block's
+beside them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Turn-off delay (ns)
+     - Turn-on delay (ns)
+     - Enabled current (uA)
+     - Rising trip (mV)
+     - Falling trip (mV)
+     - Coil current at release (mA)
+     - GATE after zero crossing (ns)
+     - P_EMF (uW)
+     - Efficiency, 261 mV (%)
+     - Efficiency, 127 mV (%)
+   * - tt
+     - 464.1 / 67.1
+     - 15.2 / 10.2
+     - 3.84 / 3.90
+     - 24.1 / 22.8
+     - -5.1 / -8.0
+     - -3.42 / -1.08
+     - 618 / 202
+     - 501 / 286
+     - 61.5 / 73.2
+     - 34.4 / 51.8
+   * - ss, -40 C
+     - 432.9 / 57.7
+     - 13.7 / 10.2
+     - 4.09 / 4.18
+     - 20.4 / 18.5
+     - -4.4 / -7.2
+     - -3.09 / -0.88
+     - 560 / 165
+     - 479 / 262
+     - 65.2 / 72.9
+     - 40.9 / 48.5
+   * - ss, 85 C
+     - 564.6 / 83.6
+     - 19.4 / 11.7
+     - 2.90 / 2.94
+     - 26.6 / 24.3
+     - -5.3 / -8.2
+     - -3.70 / -1.07
+     - 671 / 200
+     - 518 / 285
+     - 56.0 / 72.2
+     - 22.9 / 50.8
+   * - ff, -40 C
+     - 375.3 / 56.1
+     - 11.6 / 8.9
+     - 5.05 / 5.14
+     - 21.0 / 20.3
+     - -5.1 / -7.5
+     - -3.30 / -1.23
+     - (1) / 229
+     - 493 / 304
+     - 64.8 / 73.6
+     - 39.5 / 52.1
+   * - ff, 85 C
+     - 489.8 / 85.7
+     - 16.5 / 10.5
+     - 3.60 / 3.64
+     - 27.2 / 26.2
+     - -5.8 / -8.9
+     - -3.71 / -1.34
+     - (1) / 249
+     - 518 / 317
+     - 58.2 / 72.3
+     - 28.2 / 51.5
+   * - sf, -40 C
+     - 393.8 / 58.2
+     - 12.9 / 9.4
+     - 4.53 / 4.61
+     - 20.6 / 19.0
+     - -4.7 / -7.7
+     - -3.26 / -1.05
+     - (1) / 197
+     - 491 / 283
+     - 64.4 / 72.9
+     - 39.4 / 49.4
+   * - sf, 85 C
+     - 512.7 / 72.3
+     - 18.2 / 10.9
+     - 3.21 / 3.25
+     - 26.8 / 24.9
+     - -5.5 / -8.9
+     - -3.46 / -1.21
+     - (1) / 227
+     - 504 / 302
+     - 59.5 / 71.9
+     - 31.4 / 50.1
+   * - fs, -40 C
+     - 415.2 / 71.5
+     - 12.3 / 9.5
+     - 4.51 / 4.62
+     - 20.8 / 19.8
+     - -4.6 / -6.1
+     - -3.15 / -0.99
+     - (1) / 185
+     - 484 / 276
+     - 65.3 / 74.0
+     - 41.0 / 51.8
+   * - fs, 85 C
+     - 541.0 / 88.1
+     - 17.4 / 11.1
+     - 3.22 / 3.27
+     - 26.9 / 25.7
+     - -5.6 / -8.4
+     - -3.42 / -1.14
+     - (1) / 213
+     - 502 / 293
+     - 59.9 / 73.0
+     - 32.1 / 52.4
+
+Each cell gives the present block (revision A), then revision B. Revision A
+is from the signoff run at commit eabaa4c, whose figures the datasheet test
+keeps, and its coil current at release and P_EMF from the run at commit
+de06c80. Revision A's time from the zero crossing to GATE rising was read at
+three corners only, and (1) marks the others. Eq. (8) gives P_EMF =
+154.8 uW at 261 mV. The turn-off delays of revision B are from the release
+testbench with a hold of 5 us before the ramp, those of revision A from the
+testbench of this commit, whose hold is 400 ns. The supply and turn-on
+figures of revision B are from a second run after the supply and delay
+testbenches got their ties to ground (below).
+
+Revision B meets the turn-off delay (56 to 88 ns) and both rows of GATE
+after the zero crossing (at most 249.4 and 248.5 ns, at ff, 85 C), and its
+efficiency at 261 mV is 71.9 to 74.0%. The falling trip's mean + 3 sigma
+reads -2.20 mV at ss, -40 C. The enable charge reads 31.8 to 40.1 pC at four
+corners and the testbench's 1000 pC bound at five, where the supply current
+has not settled 8 us after EN rose, and the wake testbench still reads its
+bound. At 127 mV the efficiency is 48.5 to 52.4%, held back by the two
+blocks' own draw (24.8 uW of 96.3 uW of P_EMF at ss, -40 C), which waits on
+the bias revision.
+
+The turn-off delay was reached in three steps, each run through extraction
+and the release testbench (5 us hold) at tt, ss at 85 C and ff at -40 C:
+
+==============================  ============  =====  ====  ==========  ==========  ==========
+Step                            Wiring S2,    I_S    K     tt          ss, 85 C    ff, -40 C
+                                COMP (fF)
+==============================  ============  =====  ====  ==========  ==========  ==========
+First layout                    19.3, 20.1    0.35   44    178.1 ns    227.0 ns    143.9 ns
+S2 and COMP on guarded tracks   6.9, 9.0      0.35   44    89.0 ns     105.9 ns    78.2 ns
+I_S raised                      7.4, 9.1      0.6    75    67.1 ns     83.6 ns     56.1 ns
+==============================  ============  =====  ====  ==========  ==========  ==========
+
+I_S is a share of I_0. In the first layout S2 ran beside N2 and COMP, which
+swing against it. K grew with I_S, because at K = 44 the wider MS made the
+clamps shorter and they moved the rising trip by 1.1 mV on the schematic.
+The area is 16667 um2 in the bounding box, against the aim of 10000 um2,
+which needs RCTAT re-tiered.
+
+Building it found four faults in the testbenches and the bias, entered as
+B-11 to B-14 in *Design review findings*: the release testbench's hold of
+400 ns is too short for COMP to settle, flips of the regenerative core leave
+Newton with a singular matrix unless every node is tied to ground through
+1 Tohm, the start-up of revision B restarts the reference only when EN
+rises, and the asserted DC branch turns unstable about 0.7 mV before the
+trip testbench's walk flips.
+
+Its runs after extraction take much longer than revision A's, measured with
+at most four runs at once on the eight cores. The present trip testbench took 47 s
+and 8720 Newton iterations at tt on revision B, 32 s and 9854 iterations
+with the ties, against 3.3 s and 1274 iterations on revision A. The first
+8 us of the receiver testbench took 103 s against 51 s, at the same number
+of time points. Over the 369 trip runs of
+a signoff run, the same again on the schematic in ``sheet``, and the 18
+receiver runs, an estimate from these times (not a run of ``.ci/run``) adds
+roughly an hour on two cores to the 42 minutes of a quiet run at commit
+9202d54. Revision B waits until its
+Newton iterations come down, so that CI stays within 60 minutes.
+
 Kick capacitor
 --------------
 
