@@ -420,7 +420,14 @@ at most four runs at once on the eight cores. The present trip testbench took 47
 and 8720 Newton iterations at tt on revision B, 32 s and 9854 iterations
 with the ties, against 3.3 s and 1274 iterations on revision A. The first
 8 us of the receiver testbench took 103 s against 51 s, at the same number
-of time points. Over the 369 trip runs of
+of time points. Far from the trips revision B needs 2 to 3 Newton
+iterations a DC point, as revision A does. The cost is in a few points where
+Newton fails and falls back to gmin stepping: the two flips, and a point near
+VRECT + 34.5 mV in the asserted state, where MCUL runs out of current and
+COMP leaves the upper clamp for D1. With MCUL four times stronger in a copy
+of the extracted deck, the trip run at tt took 3257 iterations instead of
+8720 and read the same trips, but that would add about three times I_lim to
+the enabled current. Over the 369 trip runs of
 a signoff run, the same again on the schematic in ``sheet``, and the 18
 receiver runs, an estimate from these times (not a run of ``.ci/run``) adds
 roughly an hour on two cores to the 42 minutes of a quiet run at commit
