@@ -782,9 +782,10 @@ runs outside CI. B-11 to B-14 were found while revision B was built.
      - major
      - A flip of the core leaves Newton with a singular matrix
      - At tt on the schematic of revision B the trip testbench's 4 mV walk
-       aborted at the rising trip with the CTAT reference's pnp singular,
-       and so did the delay testbench's operating point at the four cold
-       corners after extraction, with the reference at zero current.
+       aborted at the rising trip with the CTAT reference's pnp singular.
+       The delay testbench's operating point at the four cold corners after
+       extraction converged only through the transient fallback, with the
+       reference at zero current, and GATE never fell.
      - Tie every node to ground through 1 Tohm in the trip, release and
        delay testbenches (1.8 pA a node at 1.8 V), and through 1e17 ohm in
        the supply testbench, whose disabled operating point converged only

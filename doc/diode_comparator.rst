@@ -430,9 +430,10 @@ of the extracted deck, the trip run at tt took 3257 iterations instead of
 the enabled current. Over the 369 trip runs of
 a signoff run, the same again on the schematic in ``sheet``, and the 18
 receiver runs, an estimate from these times (not a run of ``.ci/run``) adds
-roughly an hour on two cores to the 42 minutes of a quiet run at commit
-9202d54. Revision B waits until its
-Newton iterations come down, so that CI stays within 60 minutes.
+roughly an hour on two cores of the same machine. There ``.ci/run`` of the
+present block, with no other run beside it, took 68 minutes (the project's
+CI took 29 minutes for the same code at commit bd5bf1d). Revision B waits
+until its Newton iterations come down, so that CI stays within 60 minutes.
 
 Kick capacitor
 --------------
