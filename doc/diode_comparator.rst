@@ -29,6 +29,9 @@ VSS      ground     ground and substrate
 =======  =========  ===========================================================
 
 When EN is low, GATE is held at VRECT and the block draws leakage only.
+Keep EN low until VRECT has settled at 1.8 V. If EN is high while VRECT is
+still rising, GATE can fall before the reference has started, and M_P then
+turns on.
 
 Design point
 ------------
